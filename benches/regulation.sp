@@ -1,0 +1,24 @@
+Nesvolt regulation from a precharged output at one load
+.include ../spice/nesvolt.spice
+.include fixture.spice
+.param iload=1e-4
+.param tloadoff=1
+.param tstop={iload > 1e-6 ? 2.5u : 5u}
+
+* The bench precharges VBIAS just above the target through 1 ohm until the macro is enabled, so the run starts near regulation.
+Venable ens 0 PWL(0 {vdd} 40n {vdd} 40.1n 0)
+Vprecharge vpre 0 3.62
+Vprecharge_control prec 0 PWL(0 1 40n 1 40.1n 0)
+Sprecharge vpre vbias prec 0 precharge_switch
+.model precharge_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+.tran 1n {tstop}
+.control
+run
+let plate = v(xdut.ck1_2)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt v(en) v(clk) v(vbias) v(vddpin) i(vsup) i(vload) plate
+.endc
+.end

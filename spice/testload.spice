@@ -1,0 +1,35 @@
+.subckt testload VDD VSS VREF LOAD_EN VBIAS
+
+* ENABLE BUFFER
+Xinv_enable LOAD_EN VSS VSS VDD VDD ENABLE_B sky130_fd_sc_hd__inv_1
+Xinv_cascode ENABLE_B VSS VSS VDD VDD CASCODE_GATE sky130_fd_sc_hd__inv_1
+
+* BIAS BRANCH
+Xbias_res VREF BIAS_TOP VSS sky130_fd_pr__res_high_po_0p69 l=96 ; about 47 kohm, 0.47 V at 10 uA
+Xbias_switch BIAS_TOP CASCODE_GATE BIAS_GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; about 10 mV drop at 10 uA
+Xbias_clamp BIAS_GATE ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; holds the mirror gate off
+
+* MIRROR
+* One diode unit against ten output units, all 4/1 um to keep the overdrive and its spread small.
+Xdiode BIAS_GATE BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit, 10 uA
+Xmirror1 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror2 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror3 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror4 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror5 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror6 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror7 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror8 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror9 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+Xmirror10 MIRROR BIAS_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; unit
+
+* CASCODE
+* The gate sits at VDD, so the mirror drain stays near VDD - 0.9 V and no 1.8 V
+* device sees VBIAS.
+Xcascode VBIAS CASCODE_GATE MIRROR VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5.0 as=5.0 pd=21 ps=21 nf=1 ; about 0.2 V overdrive at 100 uA
+
+* WIRE LOADS
+Cwire_bias_gate BIAS_GATE VSS 5f
+Cwire_mirror MIRROR VSS 5f
+
+.ends

@@ -1,0 +1,572 @@
+proc fail {message} {
+    puts stderr "stress: $message"
+    exit 1
+}
+
+# OPTIONS
+
+set run_dir ""
+if {[info exists env(SIGNOFF_DIR)]} {
+    set run_dir $env(SIGNOFF_DIR)
+}
+set index 0
+while {$index < [llength $argv]} {
+    set option [lindex $argv $index]
+    switch -- $option {
+        -dir {
+            incr index
+            if {$index >= [llength $argv]} {
+                fail "-dir needs a folder"
+            }
+            set run_dir [lindex $argv $index]
+        }
+        default {
+            fail "unknown option $option"
+        }
+    }
+    incr index
+}
+if {$run_dir eq ""} {
+    fail "no run folder: set SIGNOFF_DIR or give -dir PATH"
+}
+if {![file isdirectory $run_dir]} {
+    fail "run folder $run_dir does not exist"
+}
+set run_dir [file normalize $run_dir]
+
+set low_voltage_devices {
+    sky130_fd_pr__nfet_01v8 n
+    sky130_fd_pr__nfet_01v8_lvt n
+    sky130_fd_pr__pfet_01v8 p
+    sky130_fd_pr__pfet_01v8_lvt p
+    sky130_fd_pr__pfet_01v8_hvt p
+}
+
+# NETLIST READING
+
+# Dot commands that carry no connectivity.
+set ignored_commands {
+    .param .option .options .temp .save .ic .nodeset .tran .op .dc .ac
+    .noise .meas .measure .print .plot .probe .func .csparam .model .title
+    .width .four .fourier .sens .tf .pz .disto .lib .endl .step
+    .if .elseif .else .endif .data .enddata .spiceinit .osdi
+}
+
+# Element letters ngspice knows, apart from X and M.
+set other_elements {r c l k v i e f g h b d q j z s w t o u y p a n}
+
+proc in_run_dir {path} {
+    global run_dir
+    set path [file normalize $path]
+    return [expr {[string first "$run_dir/" $path] == 0}]
+}
+
+# Returns logical lines as {file line text}, joined and stripped.
+proc logical_lines {path skip_title} {
+    if {![file readable $path]} {
+        fail "cannot read netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    set number 0
+    set in_control 0
+    foreach raw [split $text "\n"] {
+        incr number
+        if {$skip_title && $number == 1} {
+            continue
+        }
+        set line [string trimright $raw "\r"]
+        set trimmed [string tolower [string trim $line]]
+        if {$in_control} {
+            if {[string match .endc* $trimmed]} {
+                set in_control 0
+            }
+            continue
+        }
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        regsub {;.*$} $line "" line
+        regsub {(^|\s)\$.*$} $line "" line
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string match .control* [string tolower $line]]} {
+            set in_control 1
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                fail "$path:$number: continuation line with nothing to continue"
+            }
+            set last [lindex $lines end]
+            lset lines end 2 "[lindex $last 2] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $path $number $line]
+    }
+    return $lines
+}
+
+# Splits a line into words, with name=value pairs kept whole.
+proc words {line} {
+    regsub -all {\s*=\s*} $line "=" line
+    return [regexp -all -inline {\S+} $line]
+}
+
+# Splits instance or subcircuit words into nodes and the rest.
+proc split_nodes {items} {
+    set nodes {}
+    set rest {}
+    set seen_parameter 0
+    foreach item $items {
+        if {$item eq "params:"} {
+            set seen_parameter 1
+            continue
+        }
+        if {[string first "=" $item] >= 0} {
+            set seen_parameter 1
+            lappend rest $item
+        } elseif {$seen_parameter} {
+            return [list $nodes $rest bad]
+        } else {
+            lappend nodes $item
+        }
+    }
+    return [list $nodes $rest ok]
+}
+
+set subcircuits [dict create]
+set top_elements {}
+set global_nets {0 gnd}
+set open_stack {}
+
+proc add_element {element} {
+    global open_stack subcircuits top_elements
+    if {[llength $open_stack] == 0} {
+        lappend top_elements $element
+    } else {
+        set name [lindex $open_stack end]
+        set body [dict get $subcircuits $name body]
+        lappend body $element
+        dict set subcircuits $name body $body
+    }
+}
+
+set repeat_count 0
+
+proc same_definition {first second} {
+    if {[dict get $first ports] ne [dict get $second ports]} {
+        return 0
+    }
+    set bodies {}
+    foreach definition [list $first $second] {
+        lappend bodies [lmap element [dict get $definition body] {lrange $element 0 3}]
+    }
+    return [expr {[lindex $bodies 0] eq [lindex $bodies 1]}]
+}
+
+proc read_netlist {path skip_title} {
+    global subcircuits open_stack global_nets ignored_commands other_elements run_dir
+    foreach entry [logical_lines $path $skip_title] {
+        lassign $entry file number line
+        set where "$file:$number"
+        set items [words [string tolower $line]]
+        set head [lindex $items 0]
+        set letter [string index $head 0]
+
+        if {$letter eq "."} {
+            switch -- $head {
+                .subckt {
+                    lassign [split_nodes [lrange $items 2 end]] ports rest state
+                    set name [lindex $items 1]
+                    if {$name eq "" || $state ne "ok"} {
+                        fail "$where: cannot parse subcircuit line: $line"
+                    }
+                    # A repeated definition (the kit cells come once per block) is read
+                    # under a spare key and must match the first one.
+                    set key $name
+                    if {[dict exists $subcircuits $name]} {
+                        set key "$name#[incr ::repeat_count]"
+                    }
+                    dict set subcircuits $key [dict create name $name ports $ports body {} where $where]
+                    lappend open_stack $key
+                }
+                .ends {
+                    if {[llength $open_stack] == 0} {
+                        fail "$where: .ends without .subckt"
+                    }
+                    set key [lindex $open_stack end]
+                    set open_stack [lrange $open_stack 0 end-1]
+                    set name [dict get $subcircuits $key name]
+                    if {$key ne $name} {
+                        if {![same_definition [dict get $subcircuits $name] [dict get $subcircuits $key]]} {
+                            fail "$where: subcircuit $name is defined twice with different contents (first at [dict get $subcircuits $name where])"
+                        }
+                        dict unset subcircuits $key
+                    }
+                }
+                .include - .inc {
+                    set target [string trim [lindex [words $line] 1] "\"'"]
+                    if {$target eq ""} {
+                        fail "$where: .include without a file"
+                    }
+                    if {[file pathtype $target] ne "absolute"} {
+                        set target [file join $run_dir $target]
+                    }
+                    # Kit model files are included by absolute path and are never read.
+                    if {[in_run_dir $target]} {
+                        if {![file exists $target]} {
+                            fail "$where: included file $target does not exist"
+                        }
+                        read_netlist $target 0
+                    }
+                }
+                .global {
+                    foreach net [lrange $items 1 end] {
+                        lappend global_nets $net
+                    }
+                }
+                .end {
+                    return
+                }
+                default {
+                    if {$head ni $ignored_commands} {
+                        fail "$where: unparsed netlist line: $line"
+                    }
+                }
+            }
+            continue
+        }
+
+        if {$letter eq "x"} {
+            lassign [split_nodes [lrange $items 1 end]] nodes rest state
+            if {$state ne "ok" || [llength $nodes] < 2} {
+                fail "$where: cannot parse instance line: $line"
+            }
+            add_element [list x $head [lrange $nodes 0 end-1] [lindex $nodes end] $where]
+        } elseif {$letter eq "m"} {
+            lassign [split_nodes [lrange $items 1 end]] nodes rest state
+            if {$state ne "ok" || [llength $nodes] < 5} {
+                fail "$where: cannot parse transistor line: $line"
+            }
+            add_element [list m $head [lrange $nodes 0 3] [lindex $nodes 4] $where]
+        } elseif {$letter ni $other_elements} {
+            fail "$where: unparsed netlist line: $line"
+        }
+    }
+}
+
+set deck [file join $run_dir run.sp]
+if {![file exists $deck]} {
+    fail "missing $deck"
+}
+read_netlist $deck 1
+if {[llength $open_stack] > 0} {
+    fail "subcircuit [lindex $open_stack end] has no .ends"
+}
+
+# FLATTENING
+
+set devices {}
+
+proc map_net {net prefix netmap} {
+    global global_nets
+    if {$net in {0 gnd}} {
+        return 0
+    }
+    if {$net in $global_nets} {
+        return $net
+    }
+    if {[dict exists $netmap $net]} {
+        return [dict get $netmap $net]
+    }
+    if {$prefix eq ""} {
+        return $net
+    }
+    return "$prefix.$net"
+}
+
+proc flatten {elements prefix netmap depth} {
+    global subcircuits devices low_voltage_devices
+    if {$depth > 64} {
+        fail "subcircuits nest deeper than 64 levels at $prefix"
+    }
+    foreach element $elements {
+        lassign $element kind name nodes master where
+        set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
+        set nets {}
+        foreach node $nodes {
+            lappend nets [map_net $node $prefix $netmap]
+        }
+
+        if {[dict exists $low_voltage_devices $master]} {
+            if {[llength $nets] != 4} {
+                fail "$where: $path needs four terminals (d g s b), has [llength $nets]"
+            }
+            lappend devices [list $path [dict get $low_voltage_devices $master] {*}$nets]
+            continue
+        }
+        if {$kind eq "m" || [string match sky130_fd_pr__* $master]} {
+            continue
+        }
+        if {![dict exists $subcircuits $master]} {
+            fail "$where: subcircuit $master of $path is defined nowhere in the run folder"
+        }
+        set ports [dict get $subcircuits $master ports]
+        if {[llength $ports] != [llength $nets]} {
+            fail "$where: $path has [llength $nets] nodes, $master has [llength $ports] ports"
+        }
+        set inner [dict create]
+        foreach port $ports net $nets {
+            dict set inner $port $net
+        }
+        flatten [dict get $subcircuits $master body] $path $inner [expr {$depth + 1}]
+    }
+}
+
+flatten $top_elements "" [dict create] 0
+if {[llength $devices] == 0} {
+    fail "no 1.8 V device in the netlist of $deck"
+}
+
+# RAW FILE HEADER
+
+set raw_path [file join $run_dir stress.raw]
+if {![file exists $raw_path]} {
+    fail "missing $raw_path"
+}
+set channel [open $raw_path rb]
+set header ""
+set marker -1
+while {![eof $channel]} {
+    append header [read $channel 65536]
+    if {[regexp -indices {\n(Binary|Values):\n} $header found]} {
+        set marker [lindex $found 1]
+        break
+    }
+}
+close $channel
+if {$marker < 0} {
+    fail "$raw_path has no Binary or Values section"
+}
+set header [string range $header 0 $marker]
+if {![regexp {\nNo\. Variables:\s*(\d+)} $header -> variable_count]
+        || ![regexp {\nNo\. Points:\s*(\d+)} $header -> point_count]} {
+    fail "$raw_path header lacks its variable or point count"
+}
+if {[regexp {\nFlags:\s*([^\n]*)} $header -> flags] && [string match *complex* $flags]} {
+    fail "$raw_path holds complex data, not a transient"
+}
+if {![regexp {\nBinary:\n$} $header]} {
+    fail "$raw_path is not binary: the deck must set filetype=binary"
+}
+if {$point_count < 2} {
+    fail "$raw_path holds $point_count points, too short a record"
+}
+set expected_size [expr {($marker + 1) + 8 * $variable_count * $point_count}]
+if {[file size $raw_path] < $expected_size} {
+    fail "$raw_path is truncated ([file size $raw_path] bytes, $expected_size expected)"
+}
+
+set vectors [dict create]
+set variables_start [string first "\nVariables:\n" $header]
+if {$variables_start < 0} {
+    fail "$raw_path has no Variables section"
+}
+set listed 0
+foreach line [split [string range $header [expr {$variables_start + 12}] end] "\n"] {
+    if {[regexp {^\s+(\d+)\s+(\S+)\s+(\S+)} $line -> number name type]} {
+        dict set vectors [string tolower $name] $type
+        incr listed
+    }
+}
+if {$listed != $variable_count} {
+    fail "$raw_path lists $listed variables, its header says $variable_count"
+}
+
+# Returns the quoted vector of a net, or 0 for ground.
+proc vector_of {net} {
+    global vectors
+    if {$net eq "0"} {
+        return 0
+    }
+    foreach name [list "v($net)" $net] {
+        if {[dict exists $vectors $name]} {
+            return "\"$name\""
+        }
+    }
+    return ""
+}
+
+set missing {}
+foreach device $devices {
+    lassign $device path type drain gate source body
+    foreach net [list $drain $gate $source $body] {
+        if {[vector_of $net] eq ""} {
+            lappend missing "$net ($path)"
+        }
+    }
+}
+if {[llength $missing] > 0} {
+    fail "nodes of 1.8 V devices missing from $raw_path: [join [lsort -unique $missing] {, }]"
+}
+
+# PAIRS
+
+# Each pair is {label kind plus minus}; abs takes the magnitude, forward the signed value.
+set measures [dict create]
+set device_pairs {}
+foreach device $devices {
+    lassign $device path type drain gate source body
+    set pairs [list \
+        [list gate-source abs $gate $source] \
+        [list gate-drain abs $gate $drain] \
+        [list gate-body abs $gate $body] \
+        [list drain-source abs $drain $source]]
+    if {$type eq "n"} {
+        lappend pairs [list body-drain forward $body $drain] [list body-source forward $body $source]
+    } else {
+        lappend pairs [list body-drain forward $drain $body] [list body-source forward $source $body]
+    }
+    foreach pair $pairs {
+        lassign $pair label kind plus minus
+        if {$plus eq $minus} {
+            continue
+        }
+        if {$kind eq "abs" && [string compare $plus $minus] > 0} {
+            set key [list abs $minus $plus]
+        } else {
+            set key [list $kind $plus $minus]
+        }
+        if {![dict exists $measures $key]} {
+            dict set measures $key "stress_[dict size $measures]"
+        }
+        lappend device_pairs [list $path $label [dict get $measures $key]]
+    }
+}
+
+# NGSPICE MEASUREMENT
+
+set script_path [file join $run_dir stress_meas.cir]
+set log_path [file join $run_dir stress_meas.log]
+set channel [open $script_path w]
+puts $channel "* voltage stress measurement"
+puts $channel ".control"
+puts $channel "set num_threads=1"
+puts $channel "load \"$raw_path\""
+dict for {key name} $measures {
+    lassign $key kind plus minus
+    set expression "[vector_of $plus] - [vector_of $minus]"
+    if {$kind eq "abs"} {
+        set expression "abs($expression)"
+    }
+    puts $channel "let stress_difference = $expression"
+    puts $channel "meas tran $name max stress_difference"
+}
+puts $channel "echo stress_measurement_complete"
+puts $channel "quit 0"
+puts $channel ".endc"
+puts $channel ".end"
+close $channel
+
+file delete $log_path
+set here [pwd]
+cd $run_dir
+set status [catch {exec ngspice -b -o $log_path $script_path 2>@1} output options]
+cd $here
+if {$status} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        fail "ngspice exited with status [lindex $code 2], see $log_path"
+    }
+    fail "cannot run ngspice: $output"
+}
+if {![file exists $log_path]} {
+    fail "ngspice wrote no log $log_path"
+}
+
+set channel [open $log_path r]
+set log [read $channel]
+close $channel
+set results [dict create]
+set complete 0
+foreach line [split $log "\n"] {
+    if {[regexp {^(stress_\d+)\s*=\s*(\S+)\s+at=\s*(\S+)} $line -> name value time]} {
+        if {[dict exists $results $name]} {
+            fail "ngspice reported $name twice, see $log_path"
+        }
+        if {![string is double -strict $value] || ![string is double -strict $time]} {
+            fail "ngspice result is not a number: $line"
+        }
+        dict set results $name [list $value $time]
+    } elseif {[regexp -nocase {^\s*(error|warning from checkvalid)} $line]} {
+        fail "ngspice failed on the stress script: [string trim $line] (see $log_path)"
+    } elseif {[string trim $line] eq "stress_measurement_complete"} {
+        set complete 1
+    }
+}
+if {!$complete} {
+    fail "ngspice stopped before the end of the stress script, see $log_path"
+}
+dict for {key name} $measures {
+    if {![dict exists $results $name]} {
+        fail "ngspice gave no result for [lindex $key 0] [lindex $key 1] [lindex $key 2], see $log_path"
+    }
+}
+
+# WORST CASE
+
+# A forward pair that never goes above zero is a junction that stays reverse biased.
+set worst_of_device [dict create]
+foreach entry $device_pairs {
+    lassign $entry path label name
+    lassign [dict get $results $name] value time
+    if {[string match body-* $label] && $value <= 0} {
+        continue
+    }
+    if {![dict exists $worst_of_device $path]
+            || $value > [lindex [dict get $worst_of_device $path] 1]} {
+        dict set worst_of_device $path [list $label $value $time]
+    }
+}
+if {[dict size $worst_of_device] == 0} {
+    fail "every terminal pair of every 1.8 V device is shorted"
+}
+
+set ranking {}
+dict for {path worst} $worst_of_device {
+    lappend ranking [list $path {*}$worst]
+}
+set ranking [lsort -index 0 $ranking]
+set ranking [lsort -real -decreasing -index 2 $ranking]
+
+lassign [lindex $ranking 0] path label value time
+puts [format "stress_v = %.5g" $value]
+puts [format "stress worst: %s %s %.4f V at %.5g us" $path $label $value [expr {$time * 1e6}]]
+set rank 1
+foreach entry [lrange $ranking 1 4] {
+    incr rank
+    lassign $entry path label value time
+    puts [format "stress rank %d: %s %s %.4f V at %.5g us" $rank $path $label $value [expr {$time * 1e6}]]
+}
+
+# WORST OF EACH BLOCK
+set blocks_seen {}
+foreach entry $ranking {
+    lassign $entry path label value time
+    set block [join [lrange [split $path .] 0 end-1] .]
+    if {[llength [split $path .]] > 2} {
+        set block [join [lrange [split $path .] 0 1] .]
+    }
+    if {$block in $blocks_seen} {
+        continue
+    }
+    lappend blocks_seen $block
+    puts [format "stress block %s: %s %s %.4f V at %.5g us" $block $path $label $value [expr {$time * 1e6}]]
+}
+puts "stress measured [llength $devices] 1.8 V devices through [dict size $measures] node differences"
