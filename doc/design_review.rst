@@ -53,7 +53,7 @@ bench and corner. Where a covering run has not been made yet, the table says so.
        hold that engages at once, and the stage holds engage about 180 ns later
        through an RC delay that needs no clock.
      - off at tt and fast: the pump's largest pair stays at its start-up value
-       (2.20 V at tt, 2.27 V at fast). The run with VREF 5 % high is not made yet.
+       (2.20 V at tt, 2.25 V at fast). The run with VREF 5 % high is not made yet.
    * - R6
      - serious
      - A stale RUN after disable gives a false READY, or pumps before the holds open.
