@@ -16,7 +16,7 @@ Vprecharge_control prec 0 PWL(0 1 40n 1 40.1n 0)
 Sprecharge vpre vbias prec 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.tran 1n 2.5u
+.tran 1n 2.5u 0 0.1n
 .control
 run
 let plate = v(xdut.ck1_2)

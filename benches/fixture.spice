@@ -13,7 +13,7 @@ Xclock_driver clks 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
 Xenable_driver ens 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
 
 * MACRO
-Xdut vddpin 0 clk vref en 0 vbias run nesvolt
+Xdut vddpin 0 clk vref en 0 en 0 vbias run held clkctrl nesvolt
 
 * LOAD: on-chip decoupling, photodiode and the load sink behind an ammeter
 Cdecap vbias 0 100p

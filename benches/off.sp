@@ -6,7 +6,7 @@ Nesvolt disable from regulation at 100 uA, then disabled with the clock running
 
 Venable ens 0 PWL(0 {vdd} 100n {vdd} 100.1n 0 2.3u 0 2.3001u {vdd})
 
-.tran 1n 4.5u
+.tran 1n 4.5u 0 0.1n
 .control
 run
 let plate = v(xdut.ck1_2)

@@ -85,3 +85,101 @@ run took 133 s. No-load runs were too long because the 2 uA divider set a skip p
 about 3 us, so a window with two regulated pulses needed about 12 us. The divider now
 draws 6 uA, which brings the skip period to about 1 us and the no-load runs to 5 us, at
 a cost of about 12 uA of no-load supply current.
+
+Slew-controlled plate driver, first cut
+---------------------------------------
+
+The first slew-controlled main plate driver pulled the final PMOS gate (PG) down with a
+200 uA mirror against a 0.3 pF Miller capacitor, and its threshold sense drove the
+gate of the bypass PMOS directly. startup at 100 uA (signoff sim, 1 ns step, schematic
+core) gave 2.35 V at tt, 2.25 V at slow and 2.42 V at fast, and 29.7 % efficiency at tt
+against 51 % for the first cut's fast drivers. Two causes were found in the waveforms:
+
+- The bypass PMOS channel coupled the PG edges into the weakly driven sense output,
+  which swung from -0.54 to 2.23 V.
+- On every fall the final NMOS turned on at once while PG was still being lifted
+  against the 0.3 pF capacitor, so both final devices conducted for about 1 ns, about
+  5 pC a fall.
+
+The Miller capacitor went to 80 fF with an 80 uA mirror, the sense output now drives
+only a restoring inverter, and the reference current went from 10 to 5.5 uA. In the
+plates bench at tt, run with a 0 V source in the drivers' supply, the drivers' share of
+the supply fell from 522 to 317 uA.
+
+Sense oscillation at the start of each rise
+-------------------------------------------
+
+With a fast sense, the final NMOS let the plate go as PG crossed the threshold, the
+Miller capacitor lifted PG back over it as the plate started to move, and the sense
+took the NMOS back on. The loop oscillated for about 2 ns at every rise at fast, and
+the sense chain swung from -0.1 to 2.1 V. Letting the NMOS follow PG alone (no latch)
+lifted the plate to 2.33 V on a fall instead. A latch (RELEASED) now holds the final
+NMOS off from the first crossing until the rise request ends.
+
+Floating stack nodes and the 1 ns step
+--------------------------------------
+
+With the latch written as an OAI gate, its PMOS stack node showed 3.32 V across a device
+at fast with the benches' 1 ns step limit. The same circuit with a 0.05 ns limit showed
+2.19 V, so most of the excursion was an integration artefact of a floating node and the
+rest was real. The benches now use a 0.1 ns step limit (startup, regulation, off, core
+and reenable), which costs about 1.5 times the run time. Each series stack node of the
+clock generator's gates now carries a 9 fF gate capacitor, and the PULL gate of the
+plate driver is written out with a weak keeper on each of its two stack nodes. The
+keepers conduct only between a rise request and the release.
+
+Light logic nodes past the rails at fast
+----------------------------------------
+
+At 1.89 V only 110 mV are left for an overshoot, and the minimum gates of the sense
+chain and the plate senses overshot by 0.1 to 0.2 V when their inputs moved in a few
+tens of ps. A 9 fF gate capacitor on each such node (sense outputs, PULL, RELEASED, the
+plate senses, the enable request and the arming latch outputs) brought the start-up
+stress at fast from 2.11 V, with capacitors on the stack nodes only, to 2.02 V, and at
+tt to 1.97 V (startup at 100 uA, 0.1 ns step, schematic core; ngspice runs of the deck
+that signoff sim wrote, with the variant swapped into its cells file). Each capacitor costs switching charge: the two on PG_HIGH and PG_LOW of each
+driver moved the efficiency at tt from 44.5 to 43.2 % in the same kind of run.
+
+Long guard at the slow corner
+-----------------------------
+
+With a PMOS bypass, PG took about 3 ns at slow to fall the 1.05 V to the final PMOS
+threshold, and the low sense took another 1.5 ns, so the guard was 5.5 ns out of the
+10 ns half period. The pump then ran every cycle and held VBIAS at 3.42 V at 100 uA in
+the plates bench. An NMOS bypass that follows the sense output brought the guard at slow
+to 1.8 ns (plates_unit at slow), and VBIAS back to 3.60 V.
+
+Comparator offset after the kit inverters were replaced
+-------------------------------------------------------
+
+The first replacement of the comparator's kit inverters (a 3 um high-threshold PMOS on
+the evaluation clock and halved latch devices) gave a systematic offset in the whole
+circuit: the pump skipped with TAP 80 mV below VREF at slow and pumped with TAP 70 mV
+above it at fast, for a mean VBIAS of 3.42 and 3.82 V and 397 mV of ripple at fast. The
+unit bench, which drives TAP from a low impedance, did not show it. The evaluation clock
+inverter went back to the kit cell's sizes in the project's own devices.
+
+Disable-edge excursion and the step limit
+-----------------------------------------
+
+The first cut's 6.29 V at the disable edge came from a keeper node of the park
+counter's flip-flops, which are gone: the park time is now an RC delay. The off bench
+at fast on the present design gave 2.062 V with the benches' 0.1 ns step limit and
+2.072 V with a 0.05 ns limit (same deck, the worst pair inside a plate driver's sense
+chain in both), so its remaining excursion is real and the benches keep 0.1 ns.
+
+Layout of the pump core
+-----------------------
+
+- The kit's guard ring generator ties its ring to p-well by default, which shorted the
+  stage supplies through the ring. The rings are drawn with an n-well substrate type.
+- met3 pieces under 0.24 um2 and met3 notches between close capacitor terminals failed
+  DRC. The terminals are now drawn as whole rectangles.
+- A stale .mag from an earlier run was reused, so the planted missing via was not
+  caught. The script deletes every old .mag and `make layout` starts from an empty
+  build/layout.
+- There was no room for met4 capacitor columns beside every device. A free slot is left
+  after each device in the placement table.
+- Once nesvolt.toml simulated the extracted core, `make layout` (which empties
+  build/layout) could remove the GDS under a running simulation. The benches' targets
+  now depend on the GDS file, which is remade only when the layout script changed.

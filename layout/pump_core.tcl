@@ -247,16 +247,16 @@ set row_b {
         XLNB1 nfet_01v8 1 0.15 GBN1 GB1 VDD
     }}
     kick_p {nwell lv VDD {
-        XIKA1P pfet_01v8 1 0.15 CKAN_1 CKA_1 VDD
-        XIKB1P pfet_01v8 1 0.15 CKBN_1 CKB_1 VDD
-        XIKA2P pfet_01v8 1 0.15 CKAN_2 CKA_2 VDD
-        XIKB2P pfet_01v8 1 0.15 CKBN_2 CKB_2 VDD
+        XIKA1P pfet_01v8 2 0.15 CKAN_1 CKA_1 VDD
+        XIKB1P pfet_01v8 2 0.15 CKBN_1 CKB_1 VDD
+        XIKA2P pfet_01v8 2 0.15 CKAN_2 CKA_2 VDD
+        XIKB2P pfet_01v8 2 0.15 CKBN_2 CKB_2 VDD
     }}
     kick_n {psub lv VSS {
-        XIKA1N nfet_01v8 0.65 0.15 CKAN_1 CKA_1 VSS
-        XIKB1N nfet_01v8 0.65 0.15 CKBN_1 CKB_1 VSS
-        XIKA2N nfet_01v8 0.65 0.15 CKAN_2 CKA_2 VSS
-        XIKB2N nfet_01v8 0.65 0.15 CKBN_2 CKB_2 VSS
+        XIKA1N nfet_01v8 1.3 0.15 CKAN_1 CKA_1 VSS
+        XIKB1N nfet_01v8 1.3 0.15 CKBN_1 CKB_1 VSS
+        XIKA2N nfet_01v8 1.3 0.15 CKAN_2 CKA_2 VSS
+        XIKB2N nfet_01v8 1.3 0.15 CKBN_2 CKB_2 VSS
     }}
     shift_n {psub hv VSS {
         XS1N1 nfet_g5v0d10v5 1 0.5 HG1N RELS VSS

@@ -1,7 +1,8 @@
 .subckt divider VDD VSS VBIAS PUMP_EN TAP
 
 * ENABLE COMPLEMENT
-Xinv PUMP_EN VSS VSS VDD VDD ENABLE_B sky130_fd_sc_hd__inv_1
+Xinv_p ENABLE_B PUMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; minimum, so a fast PUMP_EN edge kicks ENABLE_B past the rails by 30 mV at most
+Xinv_n ENABLE_B PUMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; minimum, as the pull-up
 
 * LEVEL SHIFTER
 * The pull-downs are wide and the cross-coupled loads long, so a 1.8 V gate drive

@@ -1,8 +1,8 @@
-.subckt nesvolt VDD VSS CLK VREF PUMP_EN LOAD_EN VBIAS RUN
-XCLK VDD VSS CLK RUN PUMP_EN CKCMP PARK CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 clkgen
-XPUMP VDD VSS PUMP_EN PARK CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 VBIAS pump_core
-XDIV VDD VSS VBIAS PUMP_EN TAP divider
-XCMP VDD VSS CKCMP TAP VREF PUMP_EN RUN comparator
+.subckt nesvolt VDD VSS CLK VREF EN TEST PUMP_EN LOAD_EN VBIAS RUN HELD CLKCTRL
+XCLK VDD VSS CLK EN TEST PUMP_EN RUN CKCMP ENABLE HELD CLKCTRL RELV RELV_N RELS RELS_N REL1 REL1_N CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 clkgen
+XPUMP VDD VSS CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 RELV RELV_N RELS RELS_N REL1 REL1_N VBIAS pump_core
+XDIV VDD VSS VBIAS ENABLE TAP divider
+XCMP VDD VSS CKCMP TAP VREF ENABLE RUN comparator
 XLOAD VDD VSS VREF LOAD_EN VBIAS testload
 
 * ESTIMATED WIRE LOADS
@@ -17,7 +17,15 @@ Cwire_cka_2 CKA_2 VSS 30f
 Cwire_ckb_2 CKB_2 VSS 30f
 Cwire_ckcmp CKCMP VSS 10f
 Cwire_run RUN VSS 10f
-Cwire_park PARK VSS 15f
+Cwire_enable ENABLE VSS 15f
 Cwire_tap TAP VSS 5f
+Cwire_load_en LOAD_EN VSS 10f
 Cwire_vbias VBIAS VSS 40f
+* Release pairs run to the level shifters beside the capacitor array
+Cwire_relv RELV VSS 10f
+Cwire_relv_n RELV_N VSS 10f
+Cwire_rels RELS VSS 10f
+Cwire_rels_n RELS_N VSS 10f
+Cwire_rel1 REL1 VSS 10f
+Cwire_rel1_n REL1_N VSS 10f
 .ends nesvolt

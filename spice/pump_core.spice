@@ -1,4 +1,4 @@
-.subckt pump_core VDD VSS PUMP_EN PARK CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 VBIAS
+.subckt pump_core VDD VSS CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 RELV RELV_N RELS RELS_N REL1 REL1_N VBIAS
 
 * STAGE 1 (VDD to OUT1)
 * Flying capacitors, top plate on the flying node so the bottom-plate parasitic hangs on the driver
@@ -16,7 +16,8 @@ XMPB1 FB1 GB1 OUT1 OUT1 sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.
 * Gate latch, side A
 * The latch takes the aux node to OUT1 when kicked up and clamps it at VDD when kicked down, so the gate swings between stage input and output.
 * Its second node is kicked the other way at the same edge, so the kick never has to overpower the latch.
-XIKA1 CKA_1 VSS VSS VDD VDD CKAN_1 sky130_fd_sc_hd__inv_1
+XIKA1P CKAN_1 CKA_1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ kick inverter, 2 um holds CKAN_1 near VDD while the latch swing couples back through XCNA1
+XIKA1N CKAN_1 CKA_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1   $ kick inverter, holds CKAN_1 near VSS against the same coupling
 XCNA1 GAN1 CKAN_1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 50 fF, about 3x the latch gates on that node
 XLPA1 GAN1 GA1 OUT1 OUT1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense, flips the latch within 0.1 ns of a kick
 XLNA1 GAN1 GA1 VDD VDD sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense
@@ -24,7 +25,8 @@ XRPA1 GA1 GAN1 OUT1 OUT1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XKNA1 GA1 GAN1 VDD VDD sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ clamp low, removes a kick undershoot in about 0.3 ns
 
 * Gate latch, side B
-XIKB1 CKB_1 VSS VSS VDD VDD CKBN_1 sky130_fd_sc_hd__inv_1
+XIKB1P CKBN_1 CKB_1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ kick inverter, 2 um holds CKBN_1 near VDD while the latch swing couples back through XCNB1
+XIKB1N CKBN_1 CKB_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1   $ kick inverter, holds CKBN_1 near VSS against the same coupling
 XCNB1 GBN1 CKBN_1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ as XCNA1
 XLPB1 GBN1 GB1 OUT1 OUT1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense, flips the latch within 0.1 ns of a kick
 XLNB1 GBN1 GB1 VDD VDD sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense
@@ -46,60 +48,42 @@ XMNB2 FB2 FA2 OUT1 OUT1 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 XMPA2 FA2 GA2 VBIAS VBIAS sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1   $ as XMPA1
 XMPB2 FB2 GB2 VBIAS VBIAS sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1   $ mirror of XMPA2
 
-XIKA2 CKA_2 VSS VSS VDD VDD CKAN_2 sky130_fd_sc_hd__inv_1
+XIKA2P CKAN_2 CKA_2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ kick inverter, 2 um holds CKAN_2 near VDD while the latch swing couples back through XCNA2
+XIKA2N CKAN_2 CKA_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1   $ kick inverter, holds CKAN_2 near VSS against the same coupling
 XCNA2 GAN2 CKAN_2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ as XCNA1
 XLPA2 GAN2 GA2 VBIAS VBIAS sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense, flips the latch within 0.1 ns of a kick
 XLNA2 GAN2 GA2 OUT1 OUT1 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense
 XRPA2 GA2 GAN2 VBIAS VBIAS sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ restore high
 XKNA2 GA2 GAN2 OUT1 OUT1 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ clamp low
 
-XIKB2 CKB_2 VSS VSS VDD VDD CKBN_2 sky130_fd_sc_hd__inv_1
+XIKB2P CKBN_2 CKB_2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ kick inverter, 2 um holds CKBN_2 near VDD while the latch swing couples back through XCNB2
+XIKB2N CKBN_2 CKB_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1   $ kick inverter, holds CKBN_2 near VSS against the same coupling
 XCNB2 GBN2 CKBN_2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ as XCNA1
 XLPB2 GBN2 GB2 VBIAS VBIAS sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense, flips the latch within 0.1 ns of a kick
 XLNB2 GBN2 GB2 OUT1 OUT1 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ fast sense
 XRPB2 GB2 GBN2 VBIAS VBIAS sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ restore high
 XKNB2 GB2 GBN2 OUT1 OUT1 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ clamp low
 
-* HOLD CONTROL
-* Holds release at once on enable but engage only about 180 ns after disable, once VBIAS has been pulled to VDD by its own hold.
-XIEN PUMP_EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
-XPDLY DLY ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ charges the delay node in a few ns on enable
-XNDLY DLYR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ discharge through XRDLY only
-XRDLY DLY DLYR VSS sky130_fd_pr__res_high_po_0p35 l=490   $ 500 kohm, with 0.5 pF about 180 ns to the inverter threshold
-XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF delay capacitor
-XBDLY1 DLY VSS VSS VDD VDD ENHB sky130_fd_sc_hd__inv_1
-XBDLY2 ENHB VSS VSS VDD VDD ENH sky130_fd_sc_hd__inv_1
-XIENH ENH VSS VSS VDD VDD ENHN sky130_fd_sc_hd__inv_1
-
-* OUT1 is also held while stage 1 is parked
-XPARKN_P1 PARKN PARK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ minimum gate
-XPARKN_P2 PARKN PUMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ minimum gate
-XPARKN_N1 PARKN PARK PARKN_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71 nf=1   $ stack of two
-XPARKN_N2 PARKN_STACK PUMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1   $ stack of two
-XREL1N_P1 REL1N ENH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ minimum gate
-XREL1N_P2 REL1N PARKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ minimum gate
-XREL1N_N1 REL1N ENH REL1N_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71 nf=1   $ stack of two
-XREL1N_N2 REL1N_STACK PARKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 nf=1   $ stack of two
-XIREL1 REL1N VSS VSS VDD VDD REL1 sky130_fd_sc_hd__inv_1
-
-* Level shifters: output at the stage output when released, at VSS when holding
-XS1N1 HG1N ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down, 2x the cross-coupled pull-up
-XS1N2 HG1 ENHN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
+* LEVEL SHIFTERS
+* The release pairs come from clkgen's enable sequencing. Each shifter's output sits at the
+* highest node of its stage when released and at VSS when holding.
+XS1N1 HG1N RELS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down, 2x the cross-coupled pull-up
+XS1N2 HG1 RELS_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
 XS1P1 HG1N HG1 OUT1 OUT1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 XS1P2 HG1 HG1N OUT1 OUT1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 
 XSON1 HO1N REL1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
-XSON2 HO1 REL1N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
+XSON2 HO1 REL1_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
 XSOP1 HO1N HO1 OUT1 OUT1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 XSOP2 HO1 HO1N OUT1 OUT1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 
-XS2N1 HG2N ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
-XS2N2 HG2 ENHN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
+XS2N1 HG2N RELS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
+XS2N2 HG2 RELS_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
 XS2P1 HG2N HG2 VBIAS VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 XS2P2 HG2 HG2N VBIAS VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 
-XSVN1 HVN PUMP_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
-XSVN2 HV ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
+XSVN1 HVN RELV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
+XSVN2 HV RELV_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ pull-down
 XSVP1 HVN HV VBIAS VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 XSVP2 HV HVN VBIAS VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak cross-coupled pull-up
 
@@ -115,20 +99,4 @@ XHFB2 FB2 HG2 VDD VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 XHGA2 GA2 HG2 VDD VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ minimum, 0.3 pF node
 XHGB2 GB2 HG2 VDD VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ minimum, 0.3 pF node
 
-* ESTIMATED WIRE LOADS
-Cwire_fa1 FA1 VSS 25f
-Cwire_fb1 FB1 VSS 25f
-Cwire_fa2 FA2 VSS 25f
-Cwire_fb2 FB2 VSS 25f
-Cwire_out1 OUT1 VSS 60f
-Cwire_vbias VBIAS VSS 60f
-Cwire_ga1 GA1 VSS 5f
-Cwire_gb1 GB1 VSS 5f
-Cwire_ga2 GA2 VSS 5f
-Cwire_gb2 GB2 VSS 5f
-* MIM bottom plates over field oxide, 2000 um2 of metal 3 each
-Cwire_pa1 CK1_1 VSS 70f
-Cwire_pb1 CK2_1 VSS 70f
-Cwire_pa2 CK1_2 VSS 70f
-Cwire_pb2 CK2_2 VSS 70f
 .ends pump_core

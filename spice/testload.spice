@@ -1,8 +1,10 @@
 .subckt testload VDD VSS VREF LOAD_EN VBIAS
 
 * ENABLE BUFFER
-Xinv_enable LOAD_EN VSS VSS VDD VDD ENABLE_B sky130_fd_sc_hd__inv_1
-Xinv_cascode ENABLE_B VSS VSS VDD VDD CASCODE_GATE sky130_fd_sc_hd__inv_1
+Xenable_p ENABLE_B LOAD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; minimum, so a fast LOAD_EN edge kicks ENABLE_B little
+Xenable_n ENABLE_B LOAD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; minimum, as the pull-up
+Xcascode_drive_p CASCODE_GATE ENABLE_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cascode and switch gates in about 1 ns, hvt because it is off while the load is
+Xcascode_drive_n CASCODE_GATE ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; holds the cascode off while VBIAS moves
 
 * BIAS BRANCH
 Xbias_res VREF BIAS_TOP VSS sky130_fd_pr__res_high_po_0p69 l=96 ; about 47 kohm, 0.47 V at 10 uA
@@ -31,5 +33,7 @@ Xcascode VBIAS CASCODE_GATE MIRROR VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 a
 * WIRE LOADS
 Cwire_bias_gate BIAS_GATE VSS 5f
 Cwire_mirror MIRROR VSS 5f
+Cwire_enable_b ENABLE_B VSS 1f
+Cwire_cascode_gate CASCODE_GATE VSS 2f
 
 .ends

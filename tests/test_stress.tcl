@@ -2,7 +2,11 @@
 
 # Copies a stress case and runs its deck, which writes stress.raw.
 proc simulate {case} {
-    set folder [scratch_copy $case]
+    return [simulate_folder [scratch_copy $case]]
+}
+
+proc simulate_folder {folder} {
+    set case [file tail $folder]
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b -o sim.log run.sp 2>@1} output]
@@ -24,77 +28,176 @@ proc add_to_deck {folder lines} {
     write_text $path "[string range $text 0 $at]$lines\n[string range $text [expr {$at + 1}] end]"
 }
 
-proc worst_line {result} {
-    set pattern {^stress worst: (\S+) (\S+) (\S+) V at (\S+) us$}
+# Device, pair, volts and time of a report line such as "stress worst: ...".
+proc report_line {result label} {
+    set pattern "^stress $label: (\\S+) (\\S+) (\\S+) V at (\\S+) us\$"
     foreach line [split [dict get $result out] "\n"] {
         if {[regexp $pattern $line -> device pair volts time]} {
             return [list $device $pair $volts $time]
         }
     }
-    error "no stress worst line in: [dict get $result out]"
+    error "no stress $label line in: [dict get $result out]"
 }
 
-proc expect_worst {result device pair volts time} {
-    set values [figures $result]
-    expect_figures $values {stress_v}
-    expect_figure $values stress_v $volts 1e-4
-    lassign [worst_line $result] found_device found_pair found_volts found_time
+proc expect_line {result label device pair volts time} {
+    lassign [report_line $result $label] found_device found_pair found_volts found_time
     if {$found_device ne $device || $found_pair ne $pair} {
-        error "worst is $found_device $found_pair, expected $device $pair"
+        error "$label is $found_device $found_pair, expected $device $pair"
     }
     if {abs($found_volts - $volts) > 1e-4 || abs($found_time - $time) > 1e-6} {
-        error "worst is $found_volts V at $found_time us, expected $volts V at $time us"
+        error "$label is $found_volts V at $found_time us, expected $volts V at $time us"
+    }
+}
+
+# The bench figure, when given, is checked too; without it the bench must have no device.
+proc expect_worst {result device pair volts time {bench_volts ""}} {
+    set values [figures $result]
+    if {$bench_volts eq ""} {
+        expect_figures $values {stress_v}
+    } else {
+        expect_figures $values {stress_v bench_stress_v}
+        expect_figure $values bench_stress_v $bench_volts 1e-4
+    }
+    expect_figure $values stress_v $volts 1e-4
+    expect_line $result worst $device $pair $volts $time
+}
+
+proc expect_text {result lines} {
+    set out [dict get $result out]
+    foreach expected $lines {
+        if {[string first $expected $out] < 0} {
+            error "missing '$expected' in: $out"
+        }
     }
 }
 
 # WORST DEVICE AND PAIR
 
+# In cases a and b the blocks of the macro are xa (blk_a) and xb (wrap, holding inner), and
+# the kit inverter xc, placed by the deck itself, is the bench's.
 test "stress case a: gate-drain of xa.xm1, drain above gate" {
-    expect_worst [run_tool stress.tcl [list -dir [simulate stress_a]]] xa.xm1 gate-drain 1.9 0.002
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_a]]] xa.xm1 gate-drain 1.9 0.002 1.1
 }
 
 test "stress case b: drain-source of xb.xin.xm2, drain above source" {
-    expect_worst [run_tool stress.tcl [list -dir [simulate stress_b]]] xb.xin.xm2 drain-source 1.7 0.006
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_b]]] xb.xin.xm2 drain-source 1.7 0.006 1.1
 }
 
-test "stress ranks the other devices, kit inverter included" {
-    set out [dict get [run_tool stress.tcl [list -dir [simulate stress_a]]] out]
-    foreach expected {
-        {stress rank 2: xb.xin.xm2 drain-source 1.6000 V}
-        {stress rank 3: xc.x1 gate-body 1.1000 V}
-        {stress rank 4: xc.x0 gate-drain 0.9000 V}
-    } {
-        if {[string first $expected $out] < 0} {
-            error "missing '$expected' in: $out"
-        }
+test "stress ranks the other devices of the macro" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_b]]]
+    expect_text $result {{stress rank 2: xa.xm1 gate-drain 1.2000 V}}
+    if {[string first "stress rank 3:" [dict get $result out]] >= 0} {
+        error "a bench device is ranked with the macro: [dict get $result out]"
     }
 }
 
 test "stress names the worst device of each block" {
-    set out [dict get [run_tool stress.tcl [list -dir [simulate stress_a]]] out]
-    foreach expected {
+    expect_text [run_tool stress.tcl [list -dir [simulate stress_a]]] {
         {stress block xa: xa.xm1 gate-drain 1.9000 V}
         {stress block xb.xin: xb.xin.xm2 drain-source 1.6000 V}
-        {stress block xc: xc.x1 gate-body 1.1000 V}
-    } {
-        if {[string first $expected $out] < 0} {
-            error "missing '$expected' in: $out"
-        }
     }
 }
 
 test "stress counts forward junctions and skips reverse ones" {
-    expect_worst [run_tool stress.tcl [list -dir [simulate stress_junction]]] xj2 body-drain 1.7 0.003
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_junction]]] xj2.xm body-drain 1.7 0.003
 }
 
 test "stress reads its run folder from SIGNOFF_DIR" {
-    expect_worst [run_tool stress.tcl {} [simulate stress_b]] xb.xin.xm2 drain-source 1.7 0.006
+    expect_worst [run_tool stress.tcl {} [simulate stress_b]] xb.xin.xm2 drain-source 1.7 0.006 1.1
 }
 
 test "stress leaves kit model files unread" {
     set folder [simulate stress_a]
     add_to_deck $folder ".include /opt/pdk/nokit/libs.tech/models.spice"
-    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002
+    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002 1.1
+}
+
+# MACRO AND BENCH
+
+test "stress keeps a bench device over the limit out of the macro figure" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_bench]]]
+    expect_worst $result xdut.xcore.xm1 gate-drain 1.7 0.002 2.5
+    expect_line $result bench xdriver gate-drain 2.5 0.004
+    expect_text $result {{stress rank 2: xdut.xtop gate-drain 1.5000 V}}
+}
+
+test "stress keeps a bench device under the macro in the bench figure" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_macro]]]
+    expect_worst $result xdut.xcore.xm1 gate-drain 2.2 0.002 1.4
+    expect_line $result bench xdriver gate-drain 1.4 0.004
+}
+
+test "stress puts a kit cell of the bench with the bench" {
+    set folder [scratch_copy stress_bench]
+    set path [file join $folder run.sp]
+    write_text $path [string map {"vdd dd 0 pwl(0 0 3n 0 4n 2.5 5n 0)" "vdd dd 0 0"} [read_text $path]]
+    set result [run_tool stress.tcl [list -dir [simulate_folder $folder]]]
+    expect_worst $result xdut.xcore.xm1 gate-drain 1.7 0.002 2.3
+    expect_line $result bench xkit.x1 gate-drain 2.3 0.007
+}
+
+test "stress fails when no device belongs to the macro" {
+    set folder [scratch_copy stress_bench]
+    set path [file join $folder run.sp]
+    write_text $path [string map {"xdut md 0 0 0 md2 nesvolt" ""} [read_text $path]]
+    expect_failure [run_tool stress.tcl [list -dir [simulate_folder $folder]]] {no 1.8 V device of the macro}
+}
+
+# ONE CELL
+
+test "stress -cell blk_a takes the higher block of case a" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_a] -cell blk_a]]
+    expect_worst $result xa.xm1 gate-drain 1.9 0.002 1.1
+    expect_line $result "outside blk_a" xb.xin.xm2 drain-source 1.6 0.006
+}
+
+test "stress -cell wrap takes the lower block of case a" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_a] -cell wrap]]
+    expect_worst $result xb.xin.xm2 drain-source 1.6 0.006 1.1
+    expect_line $result "outside wrap" xa.xm1 gate-drain 1.9 0.002
+}
+
+test "stress -cell blk_a takes the lower block of case b" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_b] -cell blk_a]]
+    expect_worst $result xa.xm1 gate-drain 1.2 0.004 1.1
+    expect_line $result "outside blk_a" xb.xin.xm2 drain-source 1.7 0.006
+}
+
+test "stress -cell wrap takes the higher block of case b" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_b] -cell wrap]]
+    expect_worst $result xb.xin.xm2 drain-source 1.7 0.006 1.1
+    expect_line $result "outside wrap" xa.xm1 gate-drain 1.2 0.004
+}
+
+test "stress -cell reaches a cell nested in another" {
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_b] -cell INNER]] xb.xin.xm2 drain-source 1.7 0.006 1.1
+}
+
+test "stress -cell fails without a name" {
+    expect_failure [run_tool stress.tcl [list -dir [simulate stress_a] -cell]] {-cell needs a subcircuit name}
+}
+
+test "stress -cell fails on an unknown cell" {
+    expect_failure [run_tool stress.tcl [list -dir [simulate stress_a] -cell blk_z]] {blk_z is not a subcircuit of the macro}
+}
+
+test "stress -cell fails on a kit cell" {
+    expect_failure [run_tool stress.tcl [list -dir [simulate stress_a] -cell sky130_fd_sc_hd__inv_1]] {not a subcircuit of the macro}
+}
+
+test "stress -cell fails on a cell of spice/ that the run lacks" {
+    expect_failure [run_tool stress.tcl [list -dir [simulate stress_a] -cell pump_core]] {pump_core is defined nowhere in the run folder}
+}
+
+test "stress -cell fails on a cell with no instance" {
+    set folder [scratch_copy stress_a]
+    set path [file join $folder cells.spice]
+    write_text $path "[read_text $path]
+.subckt spare d g s
+xm d g s s sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"
+    expect_failure [run_tool stress.tcl [list -dir [simulate_folder $folder] -cell spare]] {no 1.8 V device under an instance of spare}
 }
 
 # BAD INPUT
@@ -162,7 +265,7 @@ X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 "
-    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002
+    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002 1.1
 }
 
 test "stress fails on a repeated cell definition that differs" {

@@ -5,9 +5,9 @@ proc fail {message} {
 
 # OPTIONS
 
-set usage "usage: tclsh tools/measure.tcl startup|regulation|off \[-cload FARADS\] \[-dir PATH\]"
+set usage "usage: tclsh tools/measure.tcl startup|restart|regulation|off \[-cload FARADS\] \[-dir PATH\]"
 set mode [lindex $argv 0]
-if {$mode ni {startup regulation off}} {
+if {$mode ni {startup restart regulation off}} {
     fail "unknown mode '$mode'; $usage"
 }
 set run_dir ""
@@ -85,6 +85,7 @@ if {[llength [lsearch -all -exact $names time]] > 1} {
 }
 
 set required(startup) {v(en) v(clk) v(vbias) v(vddpin) i(vsup) i(vload) v(plate)}
+set required(restart) {v(en) v(clk) v(vbias) v(vddpin) v(plate)}
 set required(regulation) {v(en) v(clk) v(vbias) v(vddpin) v(plate)}
 set required(off) {v(en) v(clk) v(vddpin) i(vsup)}
 set columns [dict create time 0]
@@ -477,6 +478,30 @@ switch -- $mode {
         puts [format "ripple_mv = %.6g" [expr {$ripple * 1e3}]]
         puts [format "efficiency_pct = %.6g" $efficiency]
         puts [format "idd_ua = %.6g" $idd]
+    }
+    restart {
+        # The last enable edge is the re-enable, and it must follow a disable.
+        set enable_rises [crossings $data(en) $enable_level $enable_band rise]
+        set enable_falls [crossings $data(en) $enable_level $enable_band fall]
+        if {[llength $enable_rises] == 0 || [llength $enable_falls] == 0
+                || [lindex $enable_falls 0] > [lindex $enable_rises end]} {
+            fail "v(en) has no disable followed by a re-enable"
+        }
+        set enable_time [lindex $enable_rises end]
+        set disable_time 0
+        foreach fall $enable_falls {
+            if {$fall < $enable_time} {
+                set disable_time $fall
+            }
+        }
+        set window [regulated_window $enable_time]
+        lassign [vbias_figures $window] average ripple
+        set restart [startup_time $average $enable_time]
+
+        window_note $window
+        puts "re-enable at [us $enable_time] us, [format %.4g [expr {($enable_time - $disable_time) * 1e9}]] ns after the disable edge"
+        puts [format "restart_us = %.6g" [expr {$restart * 1e6}]]
+        puts [format "vbias_mean_v = %.6g" $average]
     }
     regulation {
         set enable_rises [crossings $data(en) $enable_level $enable_band rise]

@@ -6,6 +6,7 @@ proc fail {message} {
 # OPTIONS
 
 set run_dir ""
+set cell ""
 if {[info exists env(SIGNOFF_DIR)]} {
     set run_dir $env(SIGNOFF_DIR)
 }
@@ -19,6 +20,13 @@ while {$index < [llength $argv]} {
                 fail "-dir needs a folder"
             }
             set run_dir [lindex $argv $index]
+        }
+        -cell {
+            incr index
+            if {$index >= [llength $argv] || [string match -* [lindex $argv $index]]} {
+                fail "-cell needs a subcircuit name"
+            }
+            set cell [string tolower [lindex $argv $index]]
         }
         default {
             fail "unknown option $option"
@@ -270,8 +278,40 @@ if {[llength $open_stack] > 0} {
     fail "subcircuit [lindex $open_stack end] has no .ends"
 }
 
+# MACRO SUBCIRCUITS
+
+# The macro is made of the subcircuits of the project's spice/ folder and those that signoff
+# supplies for the listed cells in cells.spice. Kit cells belong to whoever instantiates them.
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+set macro_cells {}
+set sources [glob -nocomplain -directory [file join $project_root spice] *.spice]
+if {[file exists [file join $run_dir cells.spice]]} {
+    lappend sources [file join $run_dir cells.spice]
+}
+foreach path $sources {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach {match name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        set name [string tolower $name]
+        if {![string match sky130_* $name] && $name ni $macro_cells} {
+            lappend macro_cells $name
+        }
+    }
+}
+if {$cell ne ""} {
+    if {$cell ni $macro_cells} {
+        fail "-cell $cell is not a subcircuit of the macro"
+    }
+    if {![dict exists $subcircuits $cell]} {
+        fail "-cell $cell is defined nowhere in the run folder"
+    }
+}
+
 # FLATTENING
 
+# Each device is {path type drain gate source body group}, where group is scope (the macro,
+# or the cell given), outside (the rest of the macro) or bench.
 set devices {}
 
 proc map_net {net prefix netmap} {
@@ -291,10 +331,17 @@ proc map_net {net prefix netmap} {
     return "$prefix.$net"
 }
 
-proc flatten {elements prefix netmap depth} {
-    global subcircuits devices low_voltage_devices
+proc flatten {elements prefix netmap depth in_macro in_cell} {
+    global subcircuits devices low_voltage_devices macro_cells cell
     if {$depth > 64} {
         fail "subcircuits nest deeper than 64 levels at $prefix"
+    }
+    if {!$in_macro} {
+        set group bench
+    } elseif {$cell eq "" || $in_cell} {
+        set group scope
+    } else {
+        set group outside
     }
     foreach element $elements {
         lassign $element kind name nodes master where
@@ -308,7 +355,7 @@ proc flatten {elements prefix netmap depth} {
             if {[llength $nets] != 4} {
                 fail "$where: $path needs four terminals (d g s b), has [llength $nets]"
             }
-            lappend devices [list $path [dict get $low_voltage_devices $master] {*}$nets]
+            lappend devices [list $path [dict get $low_voltage_devices $master] {*}$nets $group]
             continue
         }
         if {$kind eq "m" || [string match sky130_fd_pr__* $master]} {
@@ -325,13 +372,24 @@ proc flatten {elements prefix netmap depth} {
         foreach port $ports net $nets {
             dict set inner $port $net
         }
-        flatten [dict get $subcircuits $master body] $path $inner [expr {$depth + 1}]
+        flatten [dict get $subcircuits $master body] $path $inner [expr {$depth + 1}] \
+            [expr {$in_macro || $master in $macro_cells}] [expr {$in_cell || $master eq $cell}]
     }
 }
 
-flatten $top_elements "" [dict create] 0
-if {[llength $devices] == 0} {
-    fail "no 1.8 V device in the netlist of $deck"
+flatten $top_elements "" [dict create] 0 0 0
+set scope_name [expr {$cell eq "" ? "the macro" : "cell $cell"}]
+set group_of [dict create]
+set counts [dict create scope 0 outside 0 bench 0]
+foreach device $devices {
+    dict set group_of [lindex $device 0] [lindex $device 6]
+    dict incr counts [lindex $device 6]
+}
+if {[dict get $counts scope] == 0} {
+    if {$cell ne ""} {
+        fail "no 1.8 V device under an instance of $cell in $deck"
+    }
+    fail "no 1.8 V device of the macro in $deck"
 }
 
 # RAW FILE HEADER
@@ -534,31 +592,37 @@ foreach entry $device_pairs {
         dict set worst_of_device $path [list $label $value $time]
     }
 }
-if {[dict size $worst_of_device] == 0} {
-    fail "every terminal pair of every 1.8 V device is shorted"
-}
 
-set ranking {}
+set ranking [dict create scope {} outside {} bench {}]
 dict for {path worst} $worst_of_device {
-    lappend ranking [list $path {*}$worst]
+    dict lappend ranking [dict get $group_of $path] [list $path {*}$worst]
 }
-set ranking [lsort -index 0 $ranking]
-set ranking [lsort -real -decreasing -index 2 $ranking]
+dict for {group entries} $ranking {
+    set entries [lsort -index 0 $entries]
+    dict set ranking $group [lsort -real -decreasing -index 2 $entries]
+}
+if {[llength [dict get $ranking scope]] == 0} {
+    fail "every terminal pair of every 1.8 V device of $scope_name is shorted"
+}
 
-lassign [lindex $ranking 0] path label value time
-puts [format "stress_v = %.5g" $value]
-puts [format "stress worst: %s %s %.4f V at %.5g us" $path $label $value [expr {$time * 1e6}]]
-set rank 1
-foreach entry [lrange $ranking 1 4] {
-    incr rank
+proc describe {entry} {
     lassign $entry path label value time
-    puts [format "stress rank %d: %s %s %.4f V at %.5g us" $rank $path $label $value [expr {$time * 1e6}]]
+    return [format "%s %s %.4f V at %.5g us" $path $label $value [expr {$time * 1e6}]]
+}
+
+set scope_ranking [dict get $ranking scope]
+puts [format "stress_v = %.5g" [lindex $scope_ranking 0 2]]
+puts "stress worst: [describe [lindex $scope_ranking 0]]"
+set rank 1
+foreach entry [lrange $scope_ranking 1 4] {
+    incr rank
+    puts "stress rank $rank: [describe $entry]"
 }
 
 # WORST OF EACH BLOCK
 set blocks_seen {}
-foreach entry $ranking {
-    lassign $entry path label value time
+foreach entry $scope_ranking {
+    set path [lindex $entry 0]
     set block [join [lrange [split $path .] 0 end-1] .]
     if {[llength [split $path .]] > 2} {
         set block [join [lrange [split $path .] 0 1] .]
@@ -567,6 +631,24 @@ foreach entry $ranking {
         continue
     }
     lappend blocks_seen $block
-    puts [format "stress block %s: %s %s %.4f V at %.5g us" $block $path $label $value [expr {$time * 1e6}]]
+    puts "stress block $block: [describe $entry]"
 }
-puts "stress measured [llength $devices] 1.8 V devices through [dict size $measures] node differences"
+
+# REST OF THE MACRO AND BENCH
+if {$cell ne ""} {
+    if {[llength [dict get $ranking outside]] > 0} {
+        puts "stress outside $cell: [describe [lindex [dict get $ranking outside] 0]]"
+    } else {
+        puts "stress outside $cell: no 1.8 V device of the macro"
+    }
+}
+set bench_ranking [dict get $ranking bench]
+if {[llength $bench_ranking] > 0} {
+    puts [format "bench_stress_v = %.5g" [lindex $bench_ranking 0 2]]
+    puts "stress bench: [describe [lindex $bench_ranking 0]]"
+} else {
+    puts "stress bench: no 1.8 V device of the bench"
+}
+puts "stress measured [dict get $counts scope] 1.8 V devices of $scope_name,\
+[dict get $counts outside] more of the macro and [dict get $counts bench] of the bench\
+through [dict size $measures] node differences"

@@ -7,17 +7,19 @@ Rsupply vsupply vdd 0.5
 Vstim vstim 0 {vdd}
 
 * STIMULUS
-* CLK rises at 5 ns + k 20 ns. RUN pattern is pump, pump, skip, with each
-* decision 0.5 ns after a CLK falling edge from the first armed one on.
+* CLK rises at 5 ns + k 20 ns and EN at 100 ns, in a low half. RUN pattern is
+* pump, pump, skip, with each decision 0.5 ns after a CLK falling edge from the
+* first armed one (115 ns) on.
 Vclk clk_src 0 PULSE({vdd} 0 5n 100p 100p 9.9n 20n)
 Xclk clk_src 0 0 vstim vstim clk sky130_fd_sc_hd__inv_1
 Ven en_src 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
 Xen en_src 0 0 vstim vstim en sky130_fd_sc_hd__inv_1
-Vrun run_src 0 PULSE({vdd} 0 135.5n 100p 100p 39.9n 60n)
+Vrun run_src 0 PULSE({vdd} 0 115.5n 100p 100p 39.9n 60n)
 Xrun run_src 0 0 vstim vstim run sky130_fd_sc_hd__inv_1
 
 * DEVICE UNDER TEST
-xdut vdd 0 clk run en ckcmp park ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 clkgen
+xdut vdd 0 clk en 0 en run ckcmp enable held clkctrl relv relv_n rels rels_n rel1 rel1_n
++ ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 clkgen
 
 * LOADS
 Cload_ck1_1 ck1_1 0 4.4p
@@ -29,10 +31,18 @@ Cload_ckb_1 ckb_1 0 0.35p
 Cload_cka_2 cka_2 0 0.35p
 Cload_ckb_2 ckb_2 0 0.35p
 Cload_ckcmp ckcmp 0 20f
-Cload_park park 0 10f
+Cload_enable enable 0 20f
+Cload_held held 0 5f
+Cload_clkctrl clkctrl 0 10f
+Cload_relv relv 0 10f
+Cload_relv_n relv_n 0 10f
+Cload_rels rels 0 10f
+Cload_rels_n rels_n 0 10f
+Cload_rel1 rel1 0 10f
+Cload_rel1_n rel1_n 0 10f
 
 .control
-save v(vsupply) i(vsupply) v(clk) v(en) v(run) v(ckcmp) v(park)
+save v(vsupply) i(vsupply) v(clk) v(en) v(run) v(ckcmp) v(rel1) v(enable) v(held) v(clkctrl)
 + v(ck1_1) v(ck2_1) v(cka_1) v(ckb_1) v(ck1_2) v(ck2_2) v(cka_2) v(ckb_2)
 tran 50p 1520n
 
@@ -45,7 +55,7 @@ let period = 20n
 
 * START-UP COUNTS
 meas tran enable_time when v(en)=$&middle rise=1 > /dev/null
-meas tran park_time when v(park)=$&middle fall=1 > /dev/null
+meas tran park_time when v(rel1)=$&middle rise=1 > /dev/null
 meas tran first_time when v(ck1_2)=$&low rise=1 > /dev/null
 let park_cycles = (park_time-enable_time)/period
 let first_pump_cycles = (first_time-enable_time)/period
@@ -81,14 +91,13 @@ while stage le 2
   let stage = stage+1
 end
 
-* WINDOWS AND EDGES
-* Pulse k of a main plate holds pulse k of its auxiliary plate.
-let window_open_ns = 1e3
+* WINDOW CLOSE AND EDGES
+* Pulse k of a main plate holds pulse k of its auxiliary plate. The window opens
+* part way up the main rise, which needs the pump as the load, so plates_unit
+* measures the opening. Only pulses followed by another are taken.
 let window_close_ns = 1e3
 let main_edge_ns = 0
 let main_edge_min_ns = 1e3
-let aux_edge_ns = 0
-let aux_edge_min_ns = 1e3
 let side = 1
 while side le 4
   if side eq 1
@@ -112,19 +121,14 @@ while side le 4
   let before = last-1
   let pulses = mean((above[1,$&last]-above[0,$&before]) gt 0.5)*last
   let k = 1
-  while k le pulses
-    meas tran opening trig main val=$&high rise=$&k targ aux val=$&high fall=$&k > /dev/null
-    meas tran closing trig aux val=$&high rise=$&k targ main val=$&high fall=$&k > /dev/null
-    if opening*1e9 lt window_open_ns
-      let window_open_ns = opening*1e9
-    end
+  while k lt pulses
+    meas tran rise_at when main=$&high rise=$&k > /dev/null
+    meas tran closing trig aux val=$&high rise=1 td=$&rise_at targ main val=$&high fall=$&k > /dev/null
     if closing*1e9 lt window_close_ns
       let window_close_ns = closing*1e9
     end
     meas tran main_rise trig main val=$&low rise=$&k targ main val=$&high rise=$&k > /dev/null
     meas tran main_fall trig main val=$&high fall=$&k targ main val=$&low fall=$&k > /dev/null
-    meas tran aux_fall trig aux val=$&high fall=$&k targ aux val=$&low fall=$&k > /dev/null
-    meas tran aux_rise trig aux val=$&low rise=$&k targ aux val=$&high rise=$&k > /dev/null
     if main_rise*1e9 gt main_edge_ns
       let main_edge_ns = main_rise*1e9
     end
@@ -137,36 +141,16 @@ while side le 4
     if main_fall*1e9 lt main_edge_min_ns
       let main_edge_min_ns = main_fall*1e9
     end
-    if aux_rise*1e9 gt aux_edge_ns
-      let aux_edge_ns = aux_rise*1e9
-    end
-    if aux_rise*1e9 lt aux_edge_min_ns
-      let aux_edge_min_ns = aux_rise*1e9
-    end
-    if aux_fall*1e9 gt aux_edge_ns
-      let aux_edge_ns = aux_fall*1e9
-    end
-    if aux_fall*1e9 lt aux_edge_min_ns
-      let aux_edge_min_ns = aux_fall*1e9
-    end
     let k = k+1
   end
   let side = side+1
 end
 
 * RESULTS
-let window_margin_ns = window_open_ns
-if window_close_ns lt window_margin_ns
-  let window_margin_ns = window_close_ns
-end
 print guard_min_ns
-print window_margin_ns
-print window_open_ns
 print window_close_ns
 print main_edge_ns
 print main_edge_min_ns
-print aux_edge_ns
-print aux_edge_min_ns
 print park_cycles
 print first_pump_cycles
 

@@ -18,9 +18,13 @@ Xclock clock_in 0 0 vdd_bench vdd_bench ckcmp sky130_fd_sc_hd__inv_1
 * A compensated copy of the divider (400 kohm, 1.5 pF) lets TAP step at once while
 * keeping the output impedance that kickback meets. TAP alternates around VREF every
 * cycle: +-5 mV in cycles 0 to 21, +-1 mV in cycles 22 to 41, then 5 mV below VREF.
+* Cycles 62 and 63 have TAP 300 mV above VREF, cycles 64 and 65 300 mV below and
+* cycles 66 and 67 at 0.6 V, where TAP starts after a release (VDD / 3). TAP ramps
+* between them within a reset phase, because a step couples into EVAL through the
+* neutralising devices.
 Vsign sign 0 pulse(-1 1 1n 100p 100p 19.9n 40n)
 Vamplitude amplitude 0 pwl(0 5m 441n 5m 441.1n 1m 841n 1m 841.1n 0)
-Voffset offset 0 pwl(0 0 841n 0 841.1n -5m)
+Voffset offset 0 pwl(0 0 841n 0 841.1n -5m 1241n -5m 1248n 300m 1281n 300m 1288n -300m 1321n -300m 1328n -600m)
 Bdivider divider_source 0 v = 3 * ({vref} + v(amplitude) * v(sign) + v(offset))
 Rtop divider_source tap 1.2meg
 Ctop divider_source tap 0.5p
@@ -28,18 +32,25 @@ Rbottom tap 0 0.6meg
 Cbottom tap 0 1p
 
 * ENABLE
-* Low from 3 ns after the decision of cycle 42 (RUN = 1) to the end of cycle 61, with
-* the clock still running up to cycle 51.
-Ven pump_en 0 pwl(0 {vdd} 853n {vdd} 853.1n 0 1243n 0 1243.1n {vdd})
+* Driven through a kit inverter, low from 3 ns after the decision of cycle 42 (RUN = 1)
+* to the end of cycle 61, with the clock still running up to cycle 51.
+Ven_n pump_en_n 0 pwl(0 0 853n 0 853.1n {vdd} 1243n {vdd} 1243.1n 0)
+Xenable pump_en_n 0 0 vdd_bench vdd_bench pump_en sky130_fd_sc_hd__inv_1
 
 * DEVICE UNDER TEST
 xdut vdd 0 ckcmp tap vref pump_en run comparator
 Xload run 0 0 vdd_bench vdd_bench run_load sky130_fd_sc_hd__inv_1 ; clock gate input
 
-.save v(vdd_bench) v(ckcmp) v(run) v(tap) v(vref) v(pump_en) i(vdd_dut)
+* TOP-LEVEL WIRE LOADS
+Cwire_ckcmp ckcmp 0 10f
+Cwire_tap tap 0 5f
+Cwire_enable pump_en 0 15f
+Cwire_run run 0 10f
 
 .control
-tran 10p 1320n 0 10p
+tran 10p 1360n 0 10p
+set filetype=binary
+write stress.raw
 meas tran supply find v(vdd_bench) at=1n
 let half = supply / 2
 
@@ -55,7 +66,7 @@ let late = 1
 let run_high = v(run) gt half
 let clock_low = v(ckcmp) lt half
 let k = 2
-while k < 66
+while k < 68
   if k eq 43
     let k = 62
   end
@@ -63,7 +74,7 @@ while k < 66
   let t_sample = 20n * k + 12.5n
   let expected = k - 2 * floor(k / 2)
   if k ge 42
-    let expected = 1
+    let expected = k lt 62 or k ge 64
   end
   meas tran run_sample find v(run) at=$&t_sample
   let wrong = abs(run_sample - expected * 2 * half) gt half
@@ -114,5 +125,22 @@ let idd_off_na = -idd_off * 1e9
 print run_off_delay_ns
 print run_off_max_mv
 print idd_off_na
+
+* DECISIONS WITH A 1 NS STEP LIMIT
+* The top-level benches let the step grow to 1 ns, so the 5 mV decisions are counted
+* again under that limit to show that the step control still follows the latch.
+tran 10p 1360n 0 1n
+meas tran supply_coarse find v(vdd_bench) at=1n
+let half_coarse = supply_coarse / 2
+let errors_1ns = 0
+let k = 2
+while k < 22
+  let t_sample = 20n * k + 12.5n
+  let expected = k - 2 * floor(k / 2)
+  meas tran run_sample find v(run) at=$&t_sample
+  let errors_1ns = errors_1ns + (abs(run_sample - expected * 2 * half_coarse) gt half_coarse)
+  let k = k + 1
+end
+print errors_1ns
 .endc
 .end

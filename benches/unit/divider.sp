@@ -13,10 +13,10 @@ Ven pump_en 0 pwl(0 0 100n 0 100.1n {vdd} 6u {vdd} 6.0001u 0)
 xdut vdd 0 vbias pump_en tap divider
 Cgate tap 0 20f ; comparator input gate
 
-.save v(vbias) v(tap) v(pump_en) i(vbias) i(vdd)
-
 .control
 tran 1n 14u 0 1n
+set filetype=binary
+write stress.raw
 
 * RATIO AND LEG CURRENT
 meas tran tap_on find v(tap) at=3.9u

@@ -3,8 +3,15 @@ Pump core driven by ideal plate phases, open loop
 .param tpark=580n
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-Ven en 0 PULSE(0 {vdd} 100n 0.2n 0.2n 10u 20u)
-Vpark park 0 PULSE({vdd} 0 {tpark} 0.2n 0.2n 10u 20u)
+
+* RELEASE PAIRS
+* Every hold opens at 100 ns, the OUT1 hold at the end of the park.
+Vrelv relv 0 PULSE(0 {vdd} 100n 0.2n 0.2n 10u 20u)
+Vrelv_n relv_n 0 PULSE({vdd} 0 100n 0.2n 0.2n 10u 20u)
+Vrels rels 0 PULSE(0 {vdd} 100n 0.2n 0.2n 10u 20u)
+Vrels_n rels_n 0 PULSE({vdd} 0 100n 0.2n 0.2n 10u 20u)
+Vrel1 rel1 0 PULSE(0 {vdd} {tpark} 0.2n 0.2n 10u 20u)
+Vrel1_n rel1_n 0 PULSE({vdd} 0 {tpark} 0.2n 0.2n 10u 20u)
 
 * PLATE PHASES, 1 ns main edges and 0.4 ns aux edges through 50 ohm
 Vp11 p11 0 PULSE(0 {vdd} {tpark+0.5n} 1n 1n 7.1n 20n)
@@ -24,7 +31,7 @@ Ra2 pa2 cka_2 150
 R22 p22 ck2_2 50
 Rb2 pb2 ckb_2 150
 
-xdut vdd 0 en park ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 vbias pump_core
+xdut vdd 0 ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 relv relv_n rels rels_n rel1 rel1_n vbias pump_core
 
 * LOAD
 Cdecap vbias 0 100p

@@ -284,16 +284,52 @@ $common"]
 write_file [file join $here stress_b cells.spice] $cells
 write_file [file join $here stress_b standins.spice] $standins
 
-# Junction case: xj1 has its drain 3 V above its body (reverse, not counted),
-# and xj2 has its drain 1.7 V above its body (forward, the worst).
+# Junction case: xj1.xm has its drain 3 V above its body (reverse, not counted),
+# and xj2.xm has its drain 1.7 V above its body (forward, the worst).
 write_file [file join $here stress_junction run.sp] [stress_deck "* stress junction case, $generated" "
 vd1 nj1d 0 pwl(0 0 2n 0 3n 3.0 4n 0)
 vg1 nj1g 0 pwl(0 0 2n 0 3n 1.4 4n 0)
 vs1 nj1s 0 pwl(0 0 2n 0 3n 2.9 4n 0)
-xj1 nj1d nj1g nj1s 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xj1 nj1d nj1g nj1s 0 one_n
 vd2 nj2d 0 pwl(0 0 2n 0 3n 1.7 4n 0)
 vg2 nj2g 0 pwl(0 0 2n 0 3n 0.9 4n 0)
 vs2 nj2s 0 pwl(0 0 2n 0 3n 0.9 4n 0)
-xj2 nj2d nj2g nj2s 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15"]
-write_file [file join $here stress_junction cells.spice] "* no cells in this case, $generated\n"
+xj2 nj2d nj2g nj2s 0 one_p"]
+write_file [file join $here stress_junction cells.spice] "* cells of the junction case, $generated
+.subckt one_n d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt one_p d g s b
+xm d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"
 write_file [file join $here stress_junction standins.spice] $standins
+
+# MACRO AND BENCH CASES
+
+# The macro top is defined in the deck, as signoff writes it, and is known by its name in
+# spice/. Its worst is xdut.xcore.xm1 gate-drain at 2 ns, then xdut.xtop gate-drain 1.5 V
+# at 5 ns. The bench's worst is the bare device xdriver gate-drain at 4 ns, then the pfet
+# of the kit inverter xkit gate-drain at 7 ns.
+proc bench_case {name macro_peak driver_peak kit_supply} {
+    global here generated cells standins
+    write_file [file join $here $name run.sp] [stress_deck "* stress $name case, $generated" "
+.subckt nesvolt d g s b d2
+xcore d g s blk_a
+xtop d2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends nesvolt
+vmd md 0 pwl(0 0 1n 0 2n $macro_peak 3n 0)
+vmd2 md2 0 pwl(0 0 4n 0 5n 1.5 6n 0)
+xdut md 0 0 0 md2 nesvolt
+vdd dd 0 pwl(0 0 3n 0 4n $driver_peak 5n 0)
+xdriver dd 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+vkit kp 0 pwl(0 0 6n 0 7n $kit_supply 8n 0)
+xkit 0 0 0 kp kp ky sky130_fd_sc_hd__inv_1
+vky ky 0 0"]
+    write_file [file join $here $name cells.spice] $cells
+    write_file [file join $here $name standins.spice] $standins
+}
+
+# A bench over the limit with the macro under it, and the reverse.
+bench_case stress_bench 1.7 2.5 2.3
+bench_case stress_macro 2.2 1.4 1.3

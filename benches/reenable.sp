@@ -1,0 +1,26 @@
+Nesvolt re-enable during the output discharge at 100 uA
+.include ../spice/nesvolt.spice
+.include fixture.spice
+.param iload=1e-4
+.param tloadoff=1
+* A re-enable 20 ns after the disable gives the slowest restart of the delays that
+* make reenable-sweep covers.
+.param treen=20n
+
+* Disable at 2.3 us from regulation, then enable again while VBIAS is still being discharged.
+Venable ens 0 PWL(0 {vdd} 100n {vdd} 100.1n 0 2.3u 0 2.3001u {vdd} {2.3u+treen} {vdd} {2.3001u+treen} 0)
+
+* The restart takes over 2 us at slow, so the record runs 3.2 us past the re-enable to
+* hold two regulated bursts after VBIAS has settled.
+.tran 1n {5.5u+treen} 0 0.1n
+.control
+run
+let plate = v(xdut.ck1_2)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt v(en) v(clk) v(vbias) v(vddpin) i(vsup) i(vload) plate
+set filetype=binary
+write stress.raw
+.endc
+.end

@@ -1,0 +1,183 @@
+Block benches at the crossings
+==============================
+
+The locked corners tie slow process to cold and low supply, and fast process to hot and
+high supply. Before the corners count as closed, each block's shortest bench also runs
+at the crossings of the specification's ranges that those corners leave out. We run them
+outside CI from benches/crossings/crossings.toml, which holds the same block benches as
+signoff/nesvolt.toml with the crossings below as its corners. VREF is 1.2 V at every
+crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 38
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temp. (C)
+     - Passives (res, cap)
+   * - slow_cold
+     - ss
+     - 1.71
+     - -40
+     - high, low
+   * - slow_hot
+     - ss
+     - 1.71
+     - 105
+     - high, low
+   * - fast_hot_low_supply
+     - ff
+     - 1.71
+     - 105
+     - low, high
+   * - slow_passives_fast
+     - ss
+     - 1.71
+     - -40
+     - low, high
+   * - fast_passives_slow
+     - ff
+     - 1.89
+     - 105
+     - high, low
+
+Running them
+------------
+
+The comparator, divider and test load results come from::
+
+    make crossings CROSSING_BENCHES="comparator_unit divider_unit testload_unit"
+
+and the clock generator and pump core results from the same target with
+``CROSSING_BENCHES="clkgen_unit pump_unit"``. The target runs two simulations at a time
+and benches/crossings/table.tcl writes every printed figure into
+build/crossings/table.md, with the worst stress pair of each run and every failed run.
+
+A block passes at a crossing when its bench runs to the end, no 1.8 V device of the
+block exceeds 2.0 V (stress_v, the specification's invariant) and the block does its
+job:
+
+- comparator: no wrong decision at +-5 mV, at +-300 mV and with TAP at 0.6 V as after
+  a release (errors = 0), none either with the step limited to 1 ns as in the top-level
+  benches (errors_1ns = 0), and RUN held low while PUMP_EN is low.
+- divider: TAP/VBIAS within 0.1 % of 1/3, and TAP below 0.1 V within 100 ns of the
+  disable.
+- testload: a load current of 70 to 140 uA from 2 to 4 V on VBIAS, the -30 to +40 %
+  spread that the datasheet states.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 8 54
+
+   * - Bench
+     - Crossing
+     - Result
+     - Key figures
+   * - comparator_unit
+     - slow_cold
+     - pass
+     - errors 0, errors_1ns 0, RUN delay 1.64 ns at 5 mV, RUN while disabled 17 mV,
+       stress 1.842 V
+   * - comparator_unit
+     - slow_hot
+     - pass
+     - errors 0, errors_1ns 0, delay 1.59 ns, RUN while disabled 32 mV, stress 1.776 V
+   * - comparator_unit
+     - fast_hot_low_supply
+     - pass
+     - errors 0, errors_1ns 0, delay 1.22 ns, RUN while disabled 34 mV, stress 1.748 V
+   * - comparator_unit
+     - slow_passives_fast
+     - pass
+     - errors 0, errors_1ns 0, delay 1.77 ns, RUN while disabled 17 mV, stress 1.832 V
+   * - comparator_unit
+     - fast_passives_slow
+     - pass
+     - errors 0, errors_1ns 0, delay 0.98 ns, RUN while disabled 40 mV, stress 1.943 V
+       (tap input device drain-source, TAP at 0.6 V)
+   * - divider_unit
+     - slow_cold
+     - pass
+     - ratio 0.33306, 5.52 uA, settles in 67 ns, TAP falls in 18 ns, stress 1.739 V
+   * - divider_unit
+     - slow_hot
+     - pass
+     - ratio 0.33295, 5.13 uA, 72 ns, 30 ns, stress 1.772 V
+   * - divider_unit
+     - fast_hot_low_supply
+     - pass
+     - ratio 0.33290, 6.40 uA, 117 ns, 27 ns, stress 1.738 V
+   * - divider_unit
+     - slow_passives_fast
+     - pass
+     - ratio 0.33297, 7.37 uA, 94 ns, 22 ns, stress 1.739 V
+   * - divider_unit
+     - fast_passives_slow
+     - pass
+     - ratio 0.33301, 4.80 uA, 87 ns, 19 ns, stress 1.919 V
+   * - testload_unit
+     - slow_cold
+     - pass
+     - 76.1 uA at 3.6 V (75.8 at 2 V, 76.3 at 4 V), on in 11.9 ns, stress 1.763 V
+   * - testload_unit
+     - slow_hot
+     - pass
+     - 87.8 uA (87.5, 88.0), on in 12.6 ns, stress 1.753 V
+   * - testload_unit
+     - fast_hot_low_supply
+     - pass
+     - 117.4 uA (116.9, 117.6), on in 9.9 ns, stress 1.744 V
+   * - testload_unit
+     - slow_passives_fast
+     - pass
+     - 85.9 uA (85.6, 86.1), on in 9.2 ns, stress 1.763 V
+   * - testload_unit
+     - fast_passives_slow
+     - pass
+     - 95.0 uA (94.7, 95.2), on in 11.9 ns, stress 1.925 V
+   * - clkgen_unit
+     - slow_cold, slow_hot, slow_passives_fast
+     - fail
+     - The bench stops: the measure main_fall finds no falling main plate edge.
+   * - clkgen_unit
+     - fast_hot_low_supply
+     - fail
+     - guard 2.52 ns, window margin -2.33 ns, smallest auxiliary edge -38.5 ns, park
+       19.6 cycles, disabled 0.83 uA
+   * - clkgen_unit
+     - fast_passives_slow
+     - fail
+     - guard 1.83 ns, window margin -2.21 ns, park 20.2 cycles, disabled 0.92 uA
+   * - pump_unit
+     - all five
+     - pass
+     - Open loop at 100 uA with ideal phases: VBIAS reaches 3.6 V in 0.76 to 1.20 us
+       and ends at 4.43 V (slow_cold) to 4.94 V (fast_passives_slow).
+
+Notes
+-----
+
+- None of the comparator, divider or test load stopped working at a crossing, so none
+  was changed for the crossings. The comparator ran with the load capacitors on its
+  outputs and drains that were added for its voltage stress and for decisions under a
+  1 ns step limit.
+- At fast_hot_low_supply and slow_passives_fast every +-1 mV decision of the comparator
+  goes the same way (errors_1mv = 10 of 20), so its offset there is above 1 mV, or
+  3 mV at VBIAS. The fast corner of comparator_unit shows the same. These are exactly
+  the runs with the cap corner high. The bench's TAP source is built from ideal
+  resistors and capacitors, whereas VREF is decoupled by a MIM capacitor that follows
+  the cap corner, so the kickback on the two inputs differs there and part of the offset
+  may belong to the bench. It is far inside the 5 % regulation band and is listed, not
+  mended.
+- clkgen and pump_core are being reworked. Their rows come from the working tree of the
+  day of the run and say nothing yet about the reworked blocks. clkgen_unit stops in the
+  same way at the locked slow corner (``signoff sim signoff/nesvolt.toml clkgen_unit
+  --corner slow``), so the bench and the reworked generator no longer agree there. The
+  negative window margins at the fast crossings are open with the rework.
+- clkgen_unit and pump_unit have no stress post in crossings.toml, so no stress figure
+  is given for them here.
