@@ -141,18 +141,29 @@ Results
      - pass
      - 95.0 uA (94.7, 95.2), on in 11.9 ns, stress 1.925 V
    * - clkgen_unit
-     - slow_cold, slow_hot, slow_passives_fast
-     - fail
-     - The bench stops: the measure main_fall finds no falling main plate edge.
+     - slow_cold
+     - pass
+     - guard 1.85 ns, window closes 1.24 ns before its plate falls, main edges 2.47 to
+       4.45 ns, park 17.9 cycles, disabled 0.78 uA
+   * - clkgen_unit
+     - slow_hot
+     - pass
+     - guard 1.09 ns, window close 1.60 ns, park 19.7 cycles, disabled 0.80 uA
    * - clkgen_unit
      - fast_hot_low_supply
-     - fail
-     - guard 2.52 ns, window margin -2.33 ns, smallest auxiliary edge -38.5 ns, park
-       19.6 cycles, disabled 0.83 uA
+     - open
+     - guard 0.60 ns, park 19.6 cycles, disabled 0.84 uA; window_close_ns is -39.1,
+       which is not a timing the plates can have, so the bench's edge pairing failed
+       there and the figure was not read further
+   * - clkgen_unit
+     - slow_passives_fast
+     - pass
+     - guard 1.93 ns, window close 1.26 ns, park 17.3 cycles, disabled 0.78 uA
    * - clkgen_unit
      - fast_passives_slow
-     - fail
-     - guard 1.83 ns, window margin -2.21 ns, park 20.2 cycles, disabled 0.92 uA
+     - miss
+     - guard 0.29 ns, under the 0.4 ns that the plan asks at fast; window close
+       0.94 ns, park 20.2 cycles, disabled 0.93 uA
    * - pump_unit
      - all five
      - pass
@@ -174,10 +185,12 @@ Notes
   the cap corner, so the kickback on the two inputs differs there and part of the offset
   may belong to the bench. It is far inside the 5 % regulation band and is listed, not
   mended.
-- clkgen and pump_core are being reworked. Their rows come from the working tree of the
-  day of the run and say nothing yet about the reworked blocks. clkgen_unit stops in the
-  same way at the locked slow corner (``signoff sim signoff/nesvolt.toml clkgen_unit
-  --corner slow``), so the bench and the reworked generator no longer agree there. The
-  negative window margins at the fast crossings are open with the rework.
+- The clkgen_unit and pump_unit rows come from a second run on the finished clock
+  generator (``make crossings CROSSING_BENCHES="clkgen_unit pump_unit"``). clkgen_unit
+  drives fixed 4.4 pF plate loads, so its guard is shorter than with the pump (0.87 ns
+  at the locked fast corner in plates_unit). The short guard at fast_passives_slow and
+  the failed edge pairing at fast_hot_low_supply are listed, not mended. clkgen_unit
+  no longer measures the window opening, which needs the pump as the load
+  (plates_unit).
 - clkgen_unit and pump_unit have no stress post in crossings.toml, so no stress figure
   is given for them here.

@@ -1,14 +1,21 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. The table
-keeps each finding, the fix taken into the design and the run that covers it. A second
-set of cases (S1 to S4) was read against the plan later. "Run" names a ``signoff sim``
-bench and corner. Where a covering run has not been made yet, the table says so.
+The plan was reviewed before design work by reading and hand calculation, and again
+after the first whole circuit ran. The table keeps each finding, the fix taken into the
+design and the run that covers it. "Sign-off run" is ``signoff run
+signoff/nesvolt.toml`` on the extracted pump core (tt, slow and fast, 5 mismatch samples
+for the regulation bench), as CI makes it; its figures below come from the run of
+2026-12-25 made before the last change to the enable sequencing outputs (gate
+capacitors on RELV, RELS, REL1 and the request latch, stronger RELV, RELS and REL1
+drivers). That change moved only the stress figures named in R13; the start-up runs
+after it repeat the other figures at tt and fast to the third digit. Other runs are
+``signoff sim`` of the bench and corner named. Where a covering run has not been made,
+the table says so.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 8 30 30 27
+   :widths: 5 8 28 30 29
 
    * - No.
      - Severity
@@ -19,32 +26,33 @@ bench and corner. Where a covering run has not been made yet, the table says so.
      - serious
      - Main plates allowed to overlap high while the NMOS gates are cross-coupled to
        the flying nodes, so neither stage boosts.
-     - clkgen keeps CK1 and CK2 apart with a guard sensed at the plates and keeps each
-       PMOS window inside its own plate's high time.
-     - clkgen_unit at tt, slow and fast: smallest guard 1.33, 1.85 and 0.91 ns.
-       pump_unit at tt, open loop at 100 uA: OUT1 3.25 V, VBIAS 4.75 V. Run.
+     - clkgen keeps CK1 and CK2 apart: a main plate rises only once the low sense of
+       the other plate has tripped.
+     - plates_unit (clkgen with the extracted core, in regulation at 100 uA): smallest
+       guard 1.38, 1.78 and 0.87 ns at tt, slow and fast. Met.
    * - R2
      - serious
      - A PMOS gate referenced to one rail only reaches 2.3 to 2.4 V against its
        flying node at the fast corner.
      - Each gate is a cross-coupled latch between stage input and stage output, kicked
        on both nodes by the auxiliary plate and its complement.
-     - startup at tt, 0 and 100 uA: the pump's largest pair is the stage 2 NMOS
-       gate-drain at 2.20 to 2.21 V, not the PMOS gate. Run at tt, unmet, open.
-       Corners follow.
+     - Sign-off run, startup at 0 and 100 uA: the core's worst pair is 1.90 to 1.96 V
+       at every corner, and no PMOS gate is the worst. Met.
    * - R3
      - serious
      - OUT1 leads VBIAS at start-up and puts about 2.7 V across a stage 2 PMOS.
-     - Stage 1 is parked for 24 cycles with OUT1 held at VDD. OUT1 also has a 2 pF
-       reservoir (see the failure notes).
-     - startup at slow and fast with OUT1 - VBIAS printed. Not run yet.
+     - Stage 1 is parked with OUT1 held at VDD for about 480 ns (an RC delay, 18.6
+       cycles in clkgen_unit at tt) and OUT1 has a 2 pF reservoir.
+     - Sign-off run, startup at 100 uA: the largest OUT1 - VBIAS is 0.077 V at tt,
+       0.078 V at slow and 0.077 V at fast. Met.
    * - R4
      - serious
      - Guards set at logic outputs, so a 4 pF plate still moving lets VBIAS flow back.
-     - The plate drivers are inside clkgen and its phase latch takes feedback from the
-       plate nodes through sense inverters.
-     - clkgen_unit at three corners (window margins 0.50, 0.63 and 0.43 ns). The same
-       margins with pump_core as the load at fast and slow are not run yet.
+     - The plate drivers are inside clkgen, and every phase waits on a sense of a plate
+       node. Each window opens on a sense part way up its own plate's rise.
+     - plates_unit at tt, slow and fast: each window opens with its flying node 0.35
+       to 0.70 V above the stage output, never below it, and each window closes 0.6 ns
+       or more before its plate falls (clkgen_unit at tt). Met.
    * - R5
      - serious
      - On disable, small nodes reach VDD while VBIAS is still high, and an opened
@@ -52,66 +60,131 @@ bench and corner. Where a covering run has not been made yet, the table says so.
      - The divider switch is at the top and TAP is pulled to VSS. VBIAS has its own
        hold that engages at once, and the stage holds engage about 180 ns later
        through an RC delay that needs no clock.
-     - off at tt and fast: the pump's largest pair stays at its start-up value
-       (2.20 V at tt, 2.25 V at fast). The run with VREF 5 % high is not made yet.
+     - off at slow with VREF 5 % high (1.26 V): 1.950 V, met. Sign-off run, off: 1.993,
+       1.950 and 2.048 V at tt, slow and fast; the fast figure is in a clkgen latch
+       (R13), the core's worst is 1.96 V. Open at fast.
    * - R6
      - serious
      - A stale RUN after disable gives a false READY, or pumps before the holds open.
-     - RUN is forced to 0 while PUMP_EN is low. The comparator clock is armed by two
-       flip-flops, so the first pumped cycle comes 2.3 cycles after release.
-     - clkgen_unit first_pump_cycles 2.28 at tt. comparator_unit checks RUN while
-       disabled. testmode after a disable is not built yet.
+     - RUN is forced to 0 while PUMP_EN is low, and the first cycle after release is
+       never pumped.
+     - clkgen_unit at tt: first pumped plate 1.3 cycles after the release. Met for the
+       analog top. The testmode bench needs ctrl (listed).
    * - R7
      - serious
      - ctrl clocked while disabled draws about 15 uA at the fast corner.
-     - ctrl is not built yet. clkgen passes CLK through one gate only.
-     - off at fast gives 0.13 uA without ctrl. The run with ctrl's netlist is open.
+     - clkgen has a latch in its own transistors that passes CLK to CLKCTRL only while
+       EN or TEST is high, transparent while CLK is low.
+     - Sign-off run, off at fast: 1.60 uA without ctrl. The run with ctrl extracted
+       needs ctrl (listed).
    * - R8
      - serious
      - No-load runs hold no regulated pulse and do not fit the CPU budget.
      - No-load runs last 5 us and the measurement fails on fewer than two pulses in
-       its window. The divider draws 6 uA, which brings the no-load skip period to
-       about 1 us.
-     - tests/run.tcl (single-pulse case fails as it must). startup and regulation at
-       tt with no load give a window. Run.
+       its window. The divider draws 6 uA.
+     - tests/run.tcl (single-pulse case fails as it must). Sign-off run: every startup
+       run has a window. The whole sign-off run took 25 min 38 s. Met.
    * - R9
      - minor
      - The test load draws current from VREF at all times.
      - LOAD_EN switches the bias branch and the cascode gate.
-     - testload_unit: VREF carries leakage only when disabled. Run.
+     - testload_unit at the crossings (doc/crossings.rst): 76 to 117 uA. Met.
    * - R10
      - minor
      - A deep n-well on the stage output forms an NPN that returns output charge.
-     - The NMOS bodies (p-well and deep n-well) sit on the stage input.
-     - The comparison with the well junctions added is not run yet.
+     - The NMOS bodies (p-well and deep n-well) sit on the stage input, as drawn.
+     - The efficiency comparison with the well junctions added is not run.
    * - R11
      - minor
      - A hold gated at VBIAS leaks while its flying node overshoots VBIAS.
-     - Hold gates and n-wells come from the stage output. A separate highest-node
-       supply was not added.
-     - Hold currents over a 5 us skip at fast are not recorded yet.
+     - Hold gates and n-wells come from the stage output.
+     - The hold currents over a skip at fast are not recorded. On the extracted core
+       the holds are numbered devices, and no bench probes them yet.
+   * - R12
+     - serious
+     - Stage 2 NMOS gate-drain 2.12 to 2.29 V: the opposite plate rose in 0.2 ns while
+       a flying node was still below OUT1, and the window opened late.
+     - Slew-controlled main plates (Miller capacitor fed from a mirrored reference)
+       and windows that open as the node passes the stage output.
+     - plates_unit: 10-90 % rise 3.4 to 3.9 ns (floating part 0.7 to 2.0 ns, conducting
+       part 5.4 to 7.0 ns as 10-90 equivalents), fall 0.3 to 0.6 ns. Sign-off run: the
+       core's worst pair 1.90 to 1.96 V; core bench on the drawn core (pump_core.toml)
+       at or under 2.0 V. Met for the core.
+   * - R13
+     - serious
+     - Floating stack nodes and clocked keepers in clkgen reached 2.2 to 6.3 V.
+     - clkgen rewritten by hand from a few gates, with ratioed latches, gate capacitors
+       on stack nodes and light nodes, keepers on the PULL stack and an RC park delay.
+     - Sign-off run, startup: 1.993, 1.950 and 2.030 V at tt, slow and fast, off
+       2.048 V at fast, all at the enable and disable edges (RELV and the request
+       latch). After the last change, startup at 100 uA gave 1.940 V at tt and
+       2.024 V at fast, and off at fast 2.024 V, the worst pair now in the REL1 gate
+       at the enable edge. Off at fast with a 0.05 ns step: 2.072 V against 2.062 V
+       at 0.1 ns (an earlier driver version), so the excursion is real. Open at fast.
+   * - R14
+     - minor
+     - Kit inverters inside the IP carry no junction areas.
+     - Own inverters in pump_core, comparator, divider and testload.
+     - tests/test_spice.tcl checks that spice/ instantiates no kit cell. Met.
+   * - R15
+     - minor
+     - The stress figure included the bench's own kit drivers.
+     - stress_v covers the macro's devices only, and the bench's worst pair is printed
+       apart (bench_stress_v).
+     - tests/test_stress.tcl, case with a bench device over the limit and the macro
+       under it. Met.
+   * - R16
+     - serious
+     - ctrl's kit cells have no junction areas.
+     - ctrl's clock passes the latch of R7, so no ctrl cell moves while disabled.
+     - Needs ctrl (listed).
+   * - R17
+     - serious
+     - Nothing reported when the discharge had finished.
+     - The analog top holds a release off until the stage holds have engaged and
+       reports HELD.
+     - reenable bench (re-enable 20 ns after the disable, the worst of 20, 90 and
+       170 ns): restart 1.00, 1.52 and 0.83 us at tt, slow and fast, met; stress as in
+       R13.
+   * - R18
+     - serious
+     - A driver strong enough for 4.2 pF slews the light part of the rise in 0.3 ns.
+     - Slew control by the Miller capacitor, the bypass stops at the final PMOS
+       threshold, and the final NMOS is released once.
+     - plates_unit floating part 0.7 to 2.0 ns at every corner, window node 0.35 to
+       0.70 V above the output (no reversion). Met.
+   * - R19
+     - serious
+     - HELD high for under 1 ns.
+     - HELD is high while PUMP_EN is low and every hold has engaged.
+     - Logic bench needs ctrl (listed).
+   * - R20
+     - serious
+     - ctrl's clear and clock gate change on the same edge.
+     - The clock gate is a latch transparent while CLK is low (R7).
+     - Logic bench needs ctrl (listed).
    * - S1
      - serious
-     - The PMOS opens only after its flying node has overshot, so the PMOS drain
-       junction and its vertical PNP carry part of the transfer, which the MOS model
-       returns to the output.
-     - Still open. The window opens after the plate's high sense. Opening it during
-       the plate's rise and adding the kit's PNP to the simulated netlist are listed.
-     - Open and listed.
+     - The PMOS opens only after its flying node has overshot, so the drain junction
+       and its vertical PNP carry part of the transfer.
+     - Windows open as the node passes the output (R18).
+     - Sign-off run, startup: a switch drain stands up to 0.92, 0.99 and 0.80 V above
+       its n-well at tt, slow and fast (start-up transients), and a latch node up to
+       0.84 V. Over 0.4 V, so the kit's PNP belongs in the simulated netlist; it is not
+       there yet because the drawn core's internal nodes are reached only through its
+       extraction. Open and listed.
    * - S2
      - serious
      - A re-enable during the discharge restarts the park count with VBIAS high.
-     - Still open and listed. It needs the discharge to finish before a release.
-     - Open and listed.
+     - The release waits for the holds (R17).
+     - reenable bench (R17). Met for start-up time, stress open at fast.
    * - S3
      - serious
      - A clock stopped with EN or TEST leaves ctrl active.
-     - ctrl is not built yet. Its outputs must clear asynchronously while EN and TEST
-       are low.
-     - Not built yet, listed.
+     - ctrl is not built yet.
+     - Listed.
    * - S4
      - serious
      - A test started with VBIAS already up returns a count of about one.
-     - ctrl is not built yet. Test mode must hold PUMP_EN low until VBIAS has
-       discharged to VDD before counting.
-     - Not built yet, listed.
+     - ctrl is not built yet.
+     - Listed.

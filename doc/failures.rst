@@ -183,3 +183,68 @@ Layout of the pump core
 - Once nesvolt.toml simulated the extracted core, `make layout` (which empties
   build/layout) could remove the GDS under a running simulation. The benches' targets
   now depend on the GDS file, which is remade only when the layout script changed.
+
+Sense NMOS gate on PG
+---------------------
+
+With the bypass following the sense, the sense output still went 0.17 V below VSS at
+fast at the start of every rise. Its weak pull-down was a long-channel NMOS with its
+gate on PG, and in its linear region half of its channel capacitance couples PG's fast
+fall into the sense output. The sense is now a PMOS with its gate on PG, cleared by an
+NMOS while the rise request is off, so nothing on PG drives the output except the PMOS
+overlap. The start-up stress at tt went from 2.010 to 1.988 V and at fast from 2.063 to
+2.031 V (startup at 100 uA, 0.1 ns step, schematic core, deck written by signoff sim with
+the variant swapped into its cells file).
+
+Trapezoidal ringing on small nodes
+----------------------------------
+
+Some of the remaining overshoot of small nodes in the comparator, divider and test load
+is ringing of the trapezoidal method, which alternates in sign at every 0.1 ns step. The
+same start-up deck at fast with Gear integration gave 1.928 V for the comparator and
+1.915 V for the divider instead of about 1.97 to 2.01 V, but the clock generator's worst
+pair stayed at 2.065 V, so that one is not an artefact. Gear made the run about 45 %
+longer, which the 30 minute CI budget does not hold, so the benches keep the default
+method and the figures they print include the ringing.
+
+Stress rows at the fast corner: recorded attempts
+-------------------------------------------------
+
+The stress and stress_disable rows are met at tt and slow and missed at fast by a few
+tens of mV. Each attempt below is a start-up run at fast and 100 uA with a 0.1 ns step.
+
+1. Gate capacitors on every series stack node of the clock generator: 2.11 V (from
+   2.19 V), the worst pair then in the plate driver's PULL gate.
+2. Gate capacitors on the light outputs, and the PULL gate written out with keepers:
+   2.02 to 2.07 V over several driver variants, the worst pair in the sense chain.
+3. The PMOS-only sense (see above) and gate capacitors on the pulse latches: 2.017 V,
+   then the sign-off run (extracted core) gave 2.030 V at the enable edge (RELV) and
+   2.048 V at the disable edge (the request latch). Both nodes then got gate
+   capacitors and RELV, RELS and REL1 stronger drivers, after which startup and off
+   at fast gave 2.024 V, the worst pair in the REL1 gate at the enable edge, and
+   startup at tt 1.940 V.
+
+What is left sits at the enable and disable edges and in the phase senses, where a node
+of a few fF moves by a volt in under 100 ps. The figures are small, a few tens of mV
+over, but the rows stay in signoff/pending with the best figure of the CI run.
+
+Efficiency after the slew-controlled drivers: recorded attempts
+---------------------------------------------------------------
+
+The first cut's fast plate drivers reached 50.97 % at tt, but they were the cause of the
+stage 2 overstress. With slow, slew-controlled rises the efficiency row is missed at
+every corner:
+
+1. First slew-controlled driver: 29.7 % at tt (startup, 100 uA, schematic core),
+   because of the 1 ns crossover on every fall (see above).
+2. Miller capacitor 0.1 pF, sense buffered: 44.6 % at tt on the schematic core.
+3. Miller capacitor 80 fF, reference 5.5 uA: 45.0 % at tt on the schematic core, then
+   42 to 43 % once the gate capacitors of the stress work were added.
+
+The sign-off run on the extracted core gave 39.9 % at tt, 37.5 % at slow and 39.9 % at
+fast. In the plates bench at fast each stage's drivers draw about 13.7 pC for each
+pumped cycle while 8.9 pC reaches VBIAS. The difference is the plate wiring of the drawn
+core (about 0.2 pF a plate), the auxiliary plates, the Miller capacitors, the final PMOS
+gates and the gate capacitors. Each of the last three was cut as far as the stress
+figures allowed in the attempts above, so the row stays in signoff/pending with 39.9 %
+as its best figure.

@@ -164,6 +164,7 @@ Xclock CLK clock_n VDD VSS clkgen_inverter wn=0.65 wp=1.3   $ about 10 fF of lat
 Xrequest EN TEST request_n VDD VSS clkgen_nor   $ minimum
 Xdamp_request request_n VSS clkgen_damper
 Xrequest_latch request_n ctrl_off ctrl_on clock_n CLK VDD VSS clkgen_latch
+Xdamp_ctrl_on ctrl_on VSS clkgen_damper
 Xctrl_clock clock_n ctrl_off CLKCTRL VDD VSS clkgen_nor wn=1 wp=2   $ drives the ctrl clock tree input
 Cwire_clkctrl CLKCTRL VSS 10f
 
@@ -172,7 +173,8 @@ Cwire_clkctrl CLKCTRL VSS 10f
 * keeps itself until PUMP_EN falls. The gate output is RELV_N itself.
 Xaccept ENABLE RELS_N PUMP_EN RELV_N VDD VSS clkgen_oai wn=1 wp=1   $ drives both delay switches, the clears and two inverters
 Xenable RELV_N ENABLE VDD VSS clkgen_inverter wn=1 wp=2   $ comparator, divider and the sequencing gates
-Xrelv RELV_N RELV VDD VSS clkgen_inverter   $ one level shifter gate
+Xrelv RELV_N RELV VDD VSS clkgen_inverter wn=1 wp=2   $ holds a level shifter gate against its thick-oxide drain swing
+Xdamp_relv RELV VSS clkgen_damper
 
 * Stage holds engage about 180 ns after disable, once VBIAS has been pulled near VDD.
 XPDLY delay RELV_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ charges the delay node in a few ns on release
@@ -180,7 +182,8 @@ XNDLY delay_r RELV_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 XRDLY delay delay_r VSS sky130_fd_pr__res_high_po_0p35 l=490   $ 500 kohm, with 0.5 pF about 180 ns to the inverter threshold
 XCDLY delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF
 Xrels_n delay RELS_N VDD VSS clkgen_inverter nlen=1 plen=1   $ long channels against the crowbar of the slow ramp
-Xrels RELS_N RELS VDD VSS clkgen_inverter wp=0.84   $ minimum
+Xrels RELS_N RELS VDD VSS clkgen_inverter wn=1 wp=2   $ holds two level shifter gates against their drain swing
+Xdamp_rels RELS VSS clkgen_damper
 Xheld PUMP_EN RELS HELD VDD VSS clkgen_nor   $ minimum
 Cwire_held HELD VSS 5f
 
@@ -195,7 +198,8 @@ Xpark_done parked joinable VDD VSS clkgen_inverter   $ minimum
 
 * OUT1 is released with the other stage holds and not while stage 1 is parked.
 Xrel1_n RELV_N joinable RELS REL1_N VDD VSS clkgen_oai   $ minimum
-Xrel1 REL1_N REL1 VDD VSS clkgen_inverter   $ minimum
+Xrel1 REL1_N REL1 VDD VSS clkgen_inverter wn=1 wp=2   $ holds a level shifter gate against its drain swing
+Xdamp_rel1 REL1 VSS clkgen_damper
 
 * ARMING AND COMPARATOR CLOCK
 * The pump clock starts with a whole CLK pulse. CKCMP first falls at the end of

@@ -3,6 +3,7 @@
 * ENABLE COMPLEMENT
 Xinv_p ENABLE_B PUMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; minimum, so a fast PUMP_EN edge kicks ENABLE_B past the rails by 30 mV at most
 Xinv_n ENABLE_B PUMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; minimum, as the pull-up
+Xenable_b_cap VSS ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; gate capacitor, about 9 fF, so the ENABLE edge cannot couple ENABLE_B past a rail
 
 * LEVEL SHIFTER
 * The pull-downs are wide and the cross-coupled loads long, so a 1.8 V gate drive
