@@ -3,15 +3,14 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and again
 after the first whole circuit ran. The table keeps each finding, the fix taken into the
-design and the run that covers it. "Sign-off run" is ``signoff run
-signoff/nesvolt.toml`` on the extracted pump core (tt, slow and fast, 5 mismatch samples
-for the regulation bench), as CI makes it; its figures below come from the run of
-2026-12-25 made before the last change to the enable sequencing outputs (gate
-capacitors on RELV, RELS, REL1 and the request latch, stronger RELV, RELS and REL1
-drivers). That change moved only the stress figures named in R13; the start-up runs
-after it repeat the other figures at tt and fast to the third digit. Other runs are
-``signoff sim`` of the bench and corner named. Where a covering run has not been made,
-the table says so.
+design and the run that covers it. "Sign-off run" is the ``signoff run
+signoff/nesvolt.toml`` that CI made on a clean clone of this design on 2026-12-25, on
+the extracted pump core (tt, slow and fast, 5 mismatch samples for the regulation
+bench). Other runs are ``signoff sim`` of the bench and corner named; the plates_unit
+and off runs with a 0.05 ns step were made on the design before its last change to the
+enable sequencing outputs (gate capacitors on RELV, RELS, REL1 and the request latch,
+stronger RELV, RELS and REL1 drivers). Where a covering run has not been made, the table
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -36,15 +35,15 @@ the table says so.
        flying node at the fast corner.
      - Each gate is a cross-coupled latch between stage input and stage output, kicked
        on both nodes by the auxiliary plate and its complement.
-     - Sign-off run, startup at 0 and 100 uA: the core's worst pair is 1.90 to 1.96 V
-       at every corner, and no PMOS gate is the worst. Met.
+     - Sign-off run, startup at 0 and 100 uA: no pump PMOS gate is the worst pair at
+       any corner, and the core's worst pair stays under 1.97 V. Met.
    * - R3
      - serious
      - OUT1 leads VBIAS at start-up and puts about 2.7 V across a stage 2 PMOS.
      - Stage 1 is parked with OUT1 held at VDD for about 480 ns (an RC delay, 18.6
        cycles in clkgen_unit at tt) and OUT1 has a 2 pF reservoir.
-     - Sign-off run, startup at 100 uA: the largest OUT1 - VBIAS is 0.077 V at tt,
-       0.078 V at slow and 0.077 V at fast. Met.
+     - Sign-off run, startup at 100 uA: the largest OUT1 - VBIAS is 0.078 V at tt,
+       0.080 V at slow and 0.078 V at fast. Met.
    * - R4
      - serious
      - Guards set at logic outputs, so a 4 pF plate still moving lets VBIAS flow back.
@@ -60,9 +59,9 @@ the table says so.
      - The divider switch is at the top and TAP is pulled to VSS. VBIAS has its own
        hold that engages at once, and the stage holds engage about 180 ns later
        through an RC delay that needs no clock.
-     - off at slow with VREF 5 % high (1.26 V): 1.950 V, met. Sign-off run, off: 1.993,
-       1.950 and 2.048 V at tt, slow and fast; the fast figure is in a clkgen latch
-       (R13), the core's worst is 1.96 V. Open at fast.
+     - off at slow with VREF 5 % high (1.26 V): 1.950 V, met (before the last change).
+       Sign-off run, off: 1.953, 1.920 and 2.024 V at tt, slow and fast; the fast
+       figure is in clkgen (R13). Open at fast.
    * - R6
      - serious
      - A stale RUN after disable gives a false READY, or pumps before the holds open.
@@ -83,7 +82,8 @@ the table says so.
      - No-load runs last 5 us and the measurement fails on fewer than two pulses in
        its window. The divider draws 6 uA.
      - tests/run.tcl (single-pulse case fails as it must). Sign-off run: every startup
-       run has a window. The whole sign-off run took 25 min 38 s. Met.
+       and regulation run has a window. The whole CI job took 36 min 25 s, over the
+       30 minutes budgeted.
    * - R9
      - minor
      - The test load draws current from VREF at all times.
@@ -115,12 +115,12 @@ the table says so.
      - Floating stack nodes and clocked keepers in clkgen reached 2.2 to 6.3 V.
      - clkgen rewritten by hand from a few gates, with ratioed latches, gate capacitors
        on stack nodes and light nodes, keepers on the PULL stack and an RC park delay.
-     - Sign-off run, startup: 1.993, 1.950 and 2.030 V at tt, slow and fast, off
-       2.048 V at fast, all at the enable and disable edges (RELV and the request
-       latch). After the last change, startup at 100 uA gave 1.940 V at tt and
-       2.024 V at fast, and off at fast 2.024 V, the worst pair now in the REL1 gate
-       at the enable edge. Off at fast with a 0.05 ns step: 2.072 V against 2.062 V
-       at 0.1 ns (an earlier driver version), so the excursion is real. Open at fast.
+     - Sign-off run, startup at 0 and 100 uA: 1.945, 1.921 and 2.024 V at tt, slow and
+       fast; off 1.953, 1.920 and 2.024 V. Before the last change the fast figures were
+       2.030 V (start-up) and 2.048 V (off), at RELV and at the request latch; now the
+       worst pair is in the REL1 gate at the enable edge. Off at fast with a 0.05 ns
+       step: 2.072 V against 2.062 V at 0.1 ns (an earlier driver version), so the
+       excursion is real. Open at fast.
    * - R14
      - minor
      - Kit inverters inside the IP carry no junction areas.
@@ -143,9 +143,10 @@ the table says so.
      - Nothing reported when the discharge had finished.
      - The analog top holds a release off until the stage holds have engaged and
        reports HELD.
-     - reenable bench (re-enable 20 ns after the disable, the worst of 20, 90 and
-       170 ns): restart 1.00, 1.52 and 0.83 us at tt, slow and fast, met; stress as in
-       R13.
+     - reenable bench (re-enable 20 ns after the disable, the worst restart of 20, 90
+       and 170 ns in make reenable-sweep at slow and fast): sign-off run restart 1.00,
+       1.54 and 0.83 us at tt, slow and fast, met; stress 1.970, 1.921 and 2.024 V,
+       open at fast.
    * - R18
      - serious
      - A driver strong enough for 4.2 pF slews the light part of the rise in 0.3 ns.
@@ -169,8 +170,7 @@ the table says so.
        and its vertical PNP carry part of the transfer.
      - Windows open as the node passes the output (R18).
      - Sign-off run, startup: a switch drain stands up to 0.92, 0.99 and 0.80 V above
-       its n-well at tt, slow and fast (start-up transients), and a latch node up to
-       0.84 V. Over 0.4 V, so the kit's PNP belongs in the simulated netlist; it is not
+       its n-well at tt, slow and fast, and a latch node up to 0.84 V. Over 0.4 V, so the kit's PNP belongs in the simulated netlist; it is not
        there yet because the drawn core's internal nodes are reached only through its
        extraction. Open and listed.
    * - S2

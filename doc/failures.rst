@@ -241,10 +241,21 @@ every corner:
 3. Miller capacitor 80 fF, reference 5.5 uA: 45.0 % at tt on the schematic core, then
    42 to 43 % once the gate capacitors of the stress work were added.
 
-The sign-off run on the extracted core gave 39.9 % at tt, 37.5 % at slow and 39.9 % at
-fast. In the plates bench at fast each stage's drivers draw about 13.7 pC for each
+The CI sign-off run on the extracted core gave 39.9 % at tt, 37.5 % at slow and 39.9 %
+at fast. In the plates bench at fast each stage's drivers draw about 13.7 pC for each
 pumped cycle while 8.9 pC reaches VBIAS. The difference is the plate wiring of the drawn
 core (about 0.2 pF a plate), the auxiliary plates, the Miller capacitors, the final PMOS
 gates and the gate capacitors. Each of the last three was cut as far as the stress
 figures allowed in the attempts above, so the row stays in signoff/pending with 39.9 %
 as its best figure.
+
+Mean VBIAS at no load at slow
+-----------------------------
+
+In the CI sign-off run one of the 30 regulation runs missed the vbias_mean row: slow, no
+load, mismatch sample 5 gave 3.790 V against 3.78 V, with 8 regulated pulses and 125 mV
+of ripple, while the other four slow samples at no load gave 3.555 to 3.696 V. At no load
+only a few pulses fall in the window, so a single double pulse lifts the mean. The run
+before the last change to the enable sequencing outputs had all 30 runs inside the row
+(3.568 to 3.696 V). This was found at the end of the issue and no attempt has been made;
+it stands in signoff/pending.

@@ -38,39 +38,35 @@ not a listed cell.
 
 ## Results
 
-Figures of the sign-off run that CI makes (`signoff run signoff/nesvolt.toml`, whole
-circuit with the extracted pump core, tt, slow and fast), from the run of 2026-12-25
-described in doc/design_review.rst. The regulation bench runs 5 mismatch samples at each
-corner and load.
+Figures of the sign-off run that CI made on a clean clone of this design
+(`signoff run signoff/nesvolt.toml`, whole circuit with the extracted pump core, tt,
+slow and fast, 2026-12-25). The regulation bench runs 5 mismatch samples at each corner
+and load.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.611 | 3.594 | 3.612 |
-| Mean VBIAS, regulation bench, 0 and 100 uA (V) | 3.42 to 3.78 | 3.568 to 3.696 over the 30 runs | | |
+| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.611 | 3.593 | 3.613 |
+| Mean VBIAS, regulation bench, 0 and 100 uA (V) | 3.42 to 3.78 | 3.519 to 3.790 over the 30 runs, one outside (slow, no load) | | |
 | Start-up time at 100 uA (us) | 2.0 (stretch 1.0) | 0.729 | 1.208 | 0.558 |
-| Ripple at 100 uA (mV p-p) | 200 | 93.5 | 71.2 | 85.1 |
+| Ripple at 100 uA (mV p-p) | 200 | 93.3 | 70.3 | 84.9 |
 | Efficiency at 100 uA (%) | 45 (stretch 55) | 39.9, unmet | 37.5, unmet | 39.9, unmet |
-| Supply current at no load (uA) | 200 | 51.1 | 49.7 | 57.3 |
-| Disabled supply current (uA) | 2 at fast | 0.85 | 0.79 | 1.60 |
-| Largest voltage on a 1.8 V device, start-up (V) | 2.0 | 1.993 | 1.950 | see below |
-| Largest voltage on a 1.8 V device, disable (V) | 2.0 | 1.993 | 1.950 | see below |
-| Re-enable 20 ns after disable, time to regulation (us) | 2.0 (project row) | 1.004 | 1.519 | 0.827 |
+| Supply current at no load (uA) | 200 | 51.1 | | |
+| Disabled supply current (uA) | 2 at fast | | | 1.60 |
+| Largest voltage on a 1.8 V device, start-up, 0 and 100 uA (V) | 2.0 | 1.945 | 1.921 | 2.024, unmet |
+| Largest voltage on a 1.8 V device, disable (V) | 2.0 | 1.953 | 1.920 | 2.024, unmet |
+| Re-enable 20 ns after disable: time to regulation (us) and stress (V), project rows | 2.0, 2.0 | 1.005, 1.970 | 1.538, 1.921 | 0.827, 2.024 |
 | Drawn core alone, worst pair in regulation (V) | 2.0 | 1.915 to 1.978 over the corners (pump_core.toml) | | |
 
-At fast the stress rows stood at 2.030 V (start-up) and 2.048 V (disable) in that run,
-at nodes of the clock generator that then got gate capacitors and stronger drivers.
-After that change a start-up run gave 1.940 V at tt and 2.024 V at fast, and an off run
-at fast 2.024 V (`signoff sim signoff/nesvolt.toml startup --corner fast --at
-iload=1e-4`, likewise off). CI prints the figures of every corner. The efficiency and the fast stress rows are open in
-signoff/pending, with their attempts in doc/failures.rst. The typical start-up at
-100 uA:
+The unmet rows stand in
+signoff/pending, with their attempts in doc/failures.rst. The worst pairs at fast are
+nodes of the clock generator at the enable edge. The typical start-up at 100 uA, drawn
+by `make sim` in the same CI run:
 
 ![VBIAS start-up at tt, 100 uA](doc/plots/startup_tt.png)
 
-The pump core is 30111 um2. The whole CI job (`.ci/run` on a clean clone) took the time
-given in the closing note of the issue that last changed it; the sign-off run of
-nesvolt.toml alone took 25 min 38 s and that of pump_core.toml 2 min 21 s on this machine
-(8 cores).
+The pump core is 30111 um2. The whole CI job (`.ci/run` on a clean clone with an empty
+HOME) took 36 min 25 s on this machine (8 cores), of which the sign-off run of
+nesvolt.toml took 28.6 min (spec) plus 3.7 min (fault) and pump_core.toml about 2.5 min.
 
 ## Use
 
