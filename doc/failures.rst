@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix.
+Each entry is a failure met while the design was built, with its cause and the fix.
 The runs named are ``signoff sim`` runs of the bench given, at the typical corner unless
 another is named.
 
@@ -78,7 +78,7 @@ Simulation time
 The first start-up run took 7 min 36 s for 4 us. A 1.2 us test of the same deck, five variants run side by side, took
 194 s as first written, 150 s with a 1 ns transient step (the default largest step
 follows the step argument) and 111 s with KLU in addition. Gear integration was slower
-(197 s). The benches now use the 1 ns step and KLU.
+(197 s). The benches then used the 1 ns step and KLU (see the step limit below).
 
 After the clock generator's rewrite (403 transistors in place of 602) a 4 us start-up
 run took 133 s. No-load runs were too long because the 2 uA divider set a skip period of
