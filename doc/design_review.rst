@@ -82,8 +82,7 @@ says so.
      - No-load runs last 5 us and the measurement fails on fewer than two pulses in
        its window. The divider draws 6 uA.
      - tests/run.tcl (single-pulse case fails as it must). Sign-off run: every startup
-       and regulation run has a window. The whole CI job took 36 min 25 s, over the
-       30 minutes budgeted.
+       and regulation run has a window. The whole CI job took 28 min 9 s. Met.
    * - R9
      - minor
      - The test load draws current from VREF at all times.

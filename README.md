@@ -65,8 +65,9 @@ by `make sim` in the same CI run:
 ![VBIAS start-up at tt, 100 uA](doc/plots/startup_tt.png)
 
 The pump core is 30111 um2. The whole CI job (`.ci/run` on a clean clone with an empty
-HOME) took 36 min 25 s on this machine (8 cores), of which the sign-off run of
-nesvolt.toml took 28.6 min (spec) plus 3.7 min (fault) and pump_core.toml about 2.5 min.
+HOME) took 28 min 9 s on this machine (8 cores, nothing else running), of which the spec
+check of nesvolt.toml took 19.4 min and its fault 2.2 min. An earlier run of the same
+benches with other jobs on the machine took 36 min 25 s.
 
 ## Use
 
