@@ -164,32 +164,6 @@ test "paired time columns fail" {
 
 # RESTART
 
-# Drives v(en) high before a time in seconds, so the record opens enabled and
-# the start-up case's enable edge becomes a re-enable.
-proc enable_before {folder stop} {
-    set path [file join $folder wave.txt]
-    set lines [split [string trimright [read_text $path]] "\n"]
-    set header [lindex $lines 0]
-    set column [lsearch -exact $header v(en)]
-    set kept [list $header]
-    foreach line [lrange $lines 1 end] {
-        if {[lindex $line 0] < $stop} {
-            set line [lreplace $line $column $column 1.8]
-        }
-        lappend kept [join $line " "]
-    }
-    write_text $path "[join $kept \n]\n"
-}
-
-test "restart time runs from the re-enable edge" {
-    set folder [scratch_copy startup]
-    enable_before $folder 20e-9
-    set values [figures [run_tool measure.tcl [list restart -dir $folder]]]
-    expect_figures $values {restart_us vbias_mean_v}
-    expect_figure $values restart_us [expr {(1011.8378378 - 50.5) / 1000}] 1e-5
-    expect_figure $values vbias_mean_v [expr {1734.6 / 480}] 1e-5
-}
-
 # Drives v(en) to a level from one time to another, in seconds.
 proc drive_enable {folder start stop level} {
     set path [file join $folder wave.txt]
@@ -205,6 +179,15 @@ proc drive_enable {folder start stop level} {
         lappend kept [join $line " "]
     }
     write_text $path "[join $kept \n]\n"
+}
+
+test "restart time runs from the re-enable edge" {
+    set folder [scratch_copy startup]
+    drive_enable $folder 0 20e-9 1.8
+    set values [figures [run_tool measure.tcl [list restart -dir $folder]]]
+    expect_figures $values {restart_us vbias_mean_v}
+    expect_figure $values restart_us [expr {(1011.8378378 - 50.5) / 1000}] 1e-5
+    expect_figure $values vbias_mean_v [expr {1734.6 / 480}] 1e-5
 }
 
 # An enable pulse from 5 ns to 20 ns comes first, so the first rise is 45.5 ns
