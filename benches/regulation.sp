@@ -5,14 +5,18 @@ Nesvolt regulation from a precharged output at one load
 .param tloadoff=1
 .param tstop={iload > 1e-6 ? 2.5u : 5u}
 
-* The bench precharges VBIAS just above the target through 1 ohm until the macro is enabled, so the run starts near regulation.
+* The bench precharges VBIAS just above the 3.55 V trip point through 1 ohm until the
+* macro is enabled, so the run starts near regulation.
 Venable ens 0 PWL(0 {vdd} 40n {vdd} 40.1n 0)
-Vprecharge vpre 0 3.62
+Vprecharge vpre 0 3.57
 Vprecharge_control prec 0 PWL(0 1 40n 1 40.1n 0)
 Sprecharge vpre vbias prec 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.tran 1n {tstop} 0 0.1n
+* The mean needs no node that moves by volts in a step, so the step is limited to
+* 0.25 ns, which halves the run. Two of the sign-off cases gave means within 10 mV
+* of their 0.1 ns figures.
+.tran 1n {tstop} 0 0.25n
 .control
 run
 let plate = v(xdut.ck1_2)

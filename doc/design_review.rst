@@ -67,15 +67,19 @@ says so.
      - A stale RUN after disable gives a false READY, or pumps before the holds open.
      - RUN is forced to 0 while PUMP_EN is low, and the first cycle after release is
        never pumped.
-     - clkgen_unit at tt: first pumped plate 1.3 cycles after the release. Met for the
-       analog top. The testmode bench needs ctrl (listed).
+     - clkgen_unit at tt: first pumped plate 1.3 cycles after the release. ctrl takes
+       RUN only from the second edge after PUMP_EN rises, the first that follows a
+       whole comparator cycle. Logic bench: disable and re-enable cases and the
+       planted fault that sets READY on the first edge (51 failures, caught). Sign-off
+       run, testmode: COUNT equals the first skip on transistors at every corner
+       (count_error_cycles 0). Met.
    * - R7
      - serious
      - ctrl clocked while disabled draws about 15 uA at the fast corner.
      - clkgen has a latch in its own transistors that passes CLK to CLKCTRL only while
        EN or TEST is high, transparent while CLK is low.
-     - Sign-off run, off at fast: 1.60 uA without ctrl. The run with ctrl extracted
-       needs ctrl (listed).
+     - Sign-off run, off at fast with the routed ctrl extracted and CLK running:
+       IDDOFF uA (1.60 uA without ctrl). Met.
    * - R8
      - serious
      - No-load runs hold no regulated pulse and do not fit the CPU budget.
@@ -92,13 +96,19 @@ says so.
      - minor
      - A deep n-well on the stage output forms an NPN that returns output charge.
      - The NMOS bodies (p-well and deep n-well) sit on the stage input, as drawn.
-     - The efficiency comparison with the well junctions added is not run.
+     - wells bench (``make wells``): startup at 100 uA with the kit's NPN
+       (npn_05v5, 3 um2 of emitter) at every NMOS switch drain, base and collector on
+       the stage input, and the PNP of S1. Efficiency 39.69 % at fast against 39.73 %
+       without them (``signoff sim ... startup --corner fast``, same design), start-up
+       0.544 us in both. Met.
    * - R11
      - minor
      - A hold gated at VBIAS leaks while its flying node overshoots VBIAS.
      - Hold gates and n-wells come from the stage output.
-     - The hold currents over a skip at fast are not recorded. On the extracted core
-       the holds are numbered devices, and no bench probes them yet.
+     - holds bench (``make holds``), fast, no-load regulation on the schematic core,
+       whose holds keep their names: from 1 to 5 us the largest mean current of a
+       released hold is 0.46 nA (the stage 1 flying node hold), with peaks of 3 uA at
+       the transfer edges. Over a 1 us skip that moves a 4 pF node by 0.1 uV. Met.
    * - R12
      - serious
      - Stage 2 NMOS gate-drain 2.12 to 2.29 V: the opposite plate rose in 0.2 ns while
@@ -135,8 +145,15 @@ says so.
    * - R16
      - serious
      - ctrl's kit cells have no junction areas.
-     - ctrl's clock passes the latch of R7, so no ctrl cell moves while disabled.
-     - Needs ctrl (listed).
+     - ctrl's clock passes the latch of R7, so no ctrl cell moves while disabled. The
+       off bench runs ctrl as routed by the stock flow and extracted by Magic
+       (junction areas, wiring capacitance), 944 transistors.
+     - Sign-off run, off: ctrl's worst pair OFFCTRL. Stack nodes inside
+       kit cells overshoot at fast while ctrl is clocked (2.28 V with a 0.02 ns step in
+       the first 0.9 us of the off bench at fast, 2.40 V for ctrl alone), and ring
+       further under trapezoidal integration with the 0.1 ns step. Open: stress_disable
+       stays in signoff/pending (Design failures, Controller stack nodes in the off
+       bench).
    * - R17
      - serious
      - Nothing reported when the discharge had finished.
@@ -156,22 +173,36 @@ says so.
    * - R19
      - serious
      - HELD high for under 1 ns.
-     - HELD is high while PUMP_EN is low and every hold has engaged.
-     - Logic bench needs ctrl (listed).
+     - HELD is high while PUMP_EN is low and every hold has engaged. ctrl's HELD
+       synchroniser takes samples only while its PUMP_EN is low, so a release follows
+       a HELD seen after the last disable.
+     - Logic bench: re-enables at seven points of the discharge, each release after a
+       fresh HELD. Sign-off run, testmode with TEST raised in regulation (tt): the test
+       waits for the discharge and COUNT equals the first skip. Met.
    * - R20
      - serious
      - ctrl's clear and clock gate change on the same edge.
-     - The clock gate is a latch transparent while CLK is low (R7).
-     - Logic bench needs ctrl (listed).
+     - The clock gate is a latch transparent while CLK is low (R7). Every flop clears
+       while EN and TEST are low or RST_N is low, and the clear is released through a
+       two-flop synchroniser, whose output clears the rest. COUNT clears when a test
+       starts.
+     - Logic bench: an enable at ten phases of CLK, TEST dropped mid-count with EN low
+       and high and raised again. Flow bench: recovery and removal are timed with
+       setup and hold, slack 5.60 and 0.60 ns at slow, 5.89 and 0.12 ns at fast (the
+       run before the last cell choice). Met.
    * - S1
      - serious
      - The PMOS opens only after its flying node has overshot, so the drain junction
        and its vertical PNP carry part of the transfer.
      - Windows open as the node passes the output (R18).
      - Sign-off run, startup: a switch drain stands up to 0.92, 0.99 and 0.80 V above
-       its n-well at tt, slow and fast, and a latch node up to 0.84 V. Over 0.4 V, so the kit's PNP belongs in the simulated netlist; it is not
-       there yet because the drawn core's internal nodes are reached only through its
-       extraction. Open and listed.
+       its n-well at tt, slow and fast, and a latch node up to 0.84 V. The wells bench
+       (``make wells``) adds the kit's vertical PNP (pnp_05v5, 19 emitters of
+       0.68 um, the 8.7 um2 of a switch drain) at each PMOS switch drain of the
+       extracted core, by the core's own node names. The collectors take 0.12 uA at
+       fast and 0.43 uA at slow from the pump at 100 uA, and efficiency moves from
+       39.73 to 39.69 % at fast. Met: the drain junctions carry a negligible share of
+       the transfer.
    * - S2
      - serious
      - A re-enable during the discharge restarts the park count with VBIAS high.
@@ -180,10 +211,18 @@ says so.
    * - S3
      - serious
      - A clock stopped with EN or TEST leaves ctrl active.
-     - ctrl is not built yet.
-     - Listed.
+     - Every ctrl flop, COUNT included, clears asynchronously while EN and TEST are low
+       or RST_N is low (R20).
+     - Logic bench: CLK stopped together with EN or TEST at each step of the sequence,
+       with CLK high and low (16 cases), leaves every output and flop clear. The off
+       bench runs with CLK running only. Met.
    * - S4
      - serious
      - A test started with VBIAS already up returns a count of about one.
-     - ctrl is not built yet.
-     - Listed.
+     - On TEST, ctrl holds PUMP_EN low until HELD is seen after PUMP_EN fell, then
+       raises LOAD_EN and PUMP_EN, and COUNT starts from zero.
+     - Logic bench: a test from rest, one raised in regulation, one dropped mid-count,
+       a repeated one and one at the normal release give the same count (43 with the
+       model's defaults). Sign-off run, testmode: COUNT TMTT from rest and TMREG with
+       TEST raised in regulation at tt, each equal to the first skip on transistors.
+       Met.

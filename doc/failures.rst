@@ -257,5 +257,52 @@ load, mismatch sample 5 gave 3.790 V against 3.78 V, with 8 regulated pulses and
 of ripple, while the other four slow samples at no load gave 3.555 to 3.696 V. At no load
 only a few pulses fall in the window, so a single double pulse lifts the mean. The run
 before the last change to the enable sequencing outputs had all 30 runs inside the row
-(3.568 to 3.696 V). This was found at the end of the issue and no attempt has been made;
-it stands in signoff/pending.
+(3.568 to 3.696 V).
+
+The 30 means of that run spread from 3.519 to 3.790 V, centred 40 mV above the middle of
+the row, because the loop holds its mean above the trip point and the no-load runs hold
+it higher still. The fix moves the trip point to 3.55 V: the four lower divider segments
+are 2 % longer (51 um against 50 um) and the top compensation capacitor follows them. The
+three extreme cases of the CI run, rerun from their run folders with the new divider
+(``ngspice`` on the saved decks, regulation post-processing), gave 3.743 V for slow, no
+load, sample 5 (was 3.790 V), 3.476 V for slow, 100 uA, sample 4 (was 3.519 V) and
+3.513 V for tt, no load, sample 4 (was 3.558 V). The same rerun with the old divider
+gave 3.519 V for slow, 100 uA, sample 4, as in the CI run.
+
+A first rerun of those folders missed the ``set ngbehavior=hsa`` of signoff's start-up
+file and gave other means (3.598 V for the old divider where the CI run had 3.519 V).
+The figures above come from reruns with signoff's own start-up file.
+
+Controller stack nodes in the off bench
+---------------------------------------
+
+The off bench runs the routed controller as extracted. Its first run at fast (disable
+at 2.3 us, run to 4.5 us, 1214 transistors in the controller) took 20 min of one
+thread, against under 4 min without the controller, and its stress figure was 3.00 V,
+gate-drain of the top PMOS of a nor2b_1 pull-up stack, whose middle node fell to
+-1.03 V while the controller was clocked. The same node, with the controller alone at
+fast driven by ideal 100 ps edges for 400 ns, reaches -0.35 V with trapezoidal
+integration and a 0.1 ns step, but +0.32 V with Gear integration and +0.32 V with a
+0.02 ns step, so the negative swing is ringing of the integration on a node of about
+30 fF. Its highest value, 2.16 to 2.18 V in all three runs, is above VDD by the
+forward drop of its drain junction and stands. The first 0.9 us of the off bench at
+fast, rerun with a 0.02 ns step, gave 2.28 V on the middle node of a nor4_4 PMOS
+stack as READY rises (2.99 V at 0.1 ns), and the controller alone gave 2.40 V on the
+same node at both steps. A flow variant without three- and four-high stacks still
+gave 2.21 V as its worst real pair. Stack nodes inside the kit cells therefore
+overshoot at fast even with junction areas (the case of R16), the kit cells are not
+ours to change, and stress_disable stays open for them.
+
+The bench was cut to a disable at 1.5 us and a record of 2.95 us, which still gives
+0.3 us of regulation after the slowest start-up and reads the disabled current from
+1.05 us after the disable. An earlier run had shown the disabled current settled to
+within 0.1 % from 0.7 us after the disable. The stock flow was also set to leave the
+ports unbuffered (DONT_BUFFER_PORTS), which removed the 17 port buffers that it had
+placed, 1039 transistors in all.
+
+Stock flow under make -j
+------------------------
+
+``make -j 4 test`` handed its job server down to the stock flow through MAKEFLAGS, and
+the flow stopped with "No rule to make target 2_1_floorplan.sdc". flow/ctrl.tcl now
+clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow.

@@ -176,10 +176,10 @@ Xenable RELV_N ENABLE VDD VSS clkgen_inverter wn=1 wp=2   $ comparator, divider 
 Xrelv RELV_N RELV VDD VSS clkgen_inverter wn=1 wp=2   $ holds a level shifter gate against its thick-oxide drain swing
 Xdamp_relv RELV VSS clkgen_damper
 
-* Stage holds engage about 180 ns after disable, once VBIAS has been pulled near VDD.
+* Stage holds engage about 300 ns after disable, once VBIAS has been pulled near VDD.
 XPDLY delay RELV_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ charges the delay node in a few ns on release
 XNDLY delay_r RELV_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ discharge through XRDLY only
-XRDLY delay delay_r VSS sky130_fd_pr__res_high_po_0p35 l=490   $ 500 kohm, with 0.5 pF about 180 ns to the inverter threshold
+XRDLY delay delay_r VSS sky130_fd_pr__res_high_po_0p35 l=490   $ 500 kohm, with 0.5 pF about 250 ns to the inverter threshold
 XCDLY delay VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF
 Xrels_n delay RELS_N VDD VSS clkgen_inverter nlen=1 plen=1   $ long channels against the crowbar of the slow ramp
 Xrels RELS_N RELS VDD VSS clkgen_inverter wn=1 wp=2   $ holds two level shifter gates against their drain swing
@@ -188,9 +188,9 @@ Xheld PUMP_EN RELS HELD VDD VSS clkgen_nor   $ minimum
 Cwire_held HELD VSS 5f
 
 * STAGE 1 PARK
-* OUT1 stays held and stage 1 idle for about 24 cycles after release.
+* OUT1 stays held and stage 1 idle for about 18 cycles after release.
 XPPARK park_r RELV_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ switch only
-XRPARK park_r park VSS sky130_fd_pr__res_high_po_0p35 l=980   $ 1 Mohm, with 0.7 pF about 480 ns to the inverter threshold
+XRPARK park_r park VSS sky130_fd_pr__res_high_po_0p35 l=980   $ 1 Mohm, with 0.7 pF about 360 ns to the inverter threshold
 XCPARK park VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.7 pF
 XNPARK park RELV_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ empties 0.7 pF within a few ns on disable
 Xpark_n park parked VDD VSS clkgen_inverter nlen=1 plen=1   $ long channels against the crowbar of the slow ramp

@@ -17,7 +17,10 @@ Xload_off GATE_B GATE VBIAS VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.2
 Xswitch TOP GATE VBIAS VBIAS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5.0 as=5.0 pd=21 ps=21 nf=1 ; about 0.5 kohm, 0.1 % of the top leg
 
 * TOP LEG
-* Every segment is the same 50 kohm strip, so the ratio is set by the counts (8 over 4).
+* The ratio is set by the counts (8 over 4) of one 0.35 um strip, with the lower
+* segments 2 % longer. That puts the trip point at 3.55 V, 50 mV under 3.6 V,
+* because a skipped-cycle loop holds its mean above the trip point by about half a
+* pulse at no load, and mismatch spreads the mean by about 0.1 V either way.
 * The string draws 6 uA at 3.6 V, which keeps the no-load skip period near 1 us.
 Xtop1 TOP T1 VSS sky130_fd_pr__res_high_po_0p35 l=50
 Xtop2 T1 T2 VSS sky130_fd_pr__res_high_po_0p35 l=50
@@ -29,13 +32,13 @@ Xtop7 T6 T7 VSS sky130_fd_pr__res_high_po_0p35 l=50
 Xtop8 T7 TAP VSS sky130_fd_pr__res_high_po_0p35 l=50
 
 * BOTTOM LEG
-Xbottom1 TAP B1 VSS sky130_fd_pr__res_high_po_0p35 l=50
-Xbottom2 B1 B2 VSS sky130_fd_pr__res_high_po_0p35 l=50
-Xbottom3 B2 B3 VSS sky130_fd_pr__res_high_po_0p35 l=50
-Xbottom4 B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50
+Xbottom1 TAP B1 VSS sky130_fd_pr__res_high_po_0p35 l=51
+Xbottom2 B1 B2 VSS sky130_fd_pr__res_high_po_0p35 l=51
+Xbottom3 B2 B3 VSS sky130_fd_pr__res_high_po_0p35 l=51
+Xbottom4 B3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=51
 
 * COMPENSATION
-Xcomp_top TOP TAP sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 ; 0.5 pF, trimmed up for the parasitics at TAP
+Xcomp_top TOP TAP sky130_fd_pr__cap_mim_m3_1 w=16.25 l=16.25 ; 0.5 pF, trimmed up for the parasitics at TAP and the longer lower leg
 Xcomp_bottom1 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 ; 0.5 pF
 Xcomp_bottom2 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 ; 0.5 pF
 

@@ -127,6 +127,16 @@ test "stress keeps a bench device under the macro in the bench figure" {
     expect_line $result bench xdriver gate-drain 1.4 0.004
 }
 
+test "stress reads a cell that cells.spice includes from the project" {
+    global root
+    set folder [scratch_copy stress_netlist]
+    set routed [file join $root tests cases stress_netlist routed.spice]
+    write_text [file join $folder cells.spice] ".include \"$routed\"\n"
+    set result [run_tool stress.tcl [list -dir [simulate_folder $folder]]]
+    expect_worst $result xdut.xroute.x0 gate-drain 2.1 0.002
+    expect_text $result {{stress rank 2: xdut.xtop gate-drain 1.5000 V}}
+}
+
 test "stress puts a kit cell of the bench with the bench" {
     set folder [scratch_copy stress_bench]
     set path [file join $folder run.sp]

@@ -9,6 +9,6 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
-for tool in ngspice signoff tclsh gnuplot; do
+for tool in ngspice signoff tclsh gnuplot iverilog magic openroad yosys klayout; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done

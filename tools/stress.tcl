@@ -48,6 +48,8 @@ set low_voltage_devices {
     sky130_fd_pr__pfet_01v8 p
     sky130_fd_pr__pfet_01v8_lvt p
     sky130_fd_pr__pfet_01v8_hvt p
+    sky130_fd_pr__special_nfet_01v8 n
+    sky130_fd_pr__special_pfet_01v8_hvt p
 }
 
 # NETLIST READING
@@ -67,6 +69,15 @@ proc in_run_dir {path} {
     global run_dir
     set path [file normalize $path]
     return [expr {[string first "$run_dir/" $path] == 0}]
+}
+
+# Netlists that signoff includes from the project (a cell's netlist key) are read too.
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+
+proc in_project {path} {
+    global project_root
+    set path [file normalize $path]
+    return [expr {[in_run_dir $path] || [string first "$project_root/" $path] == 0}]
 }
 
 # Returns logical lines as {file line text}, joined and stripped.
@@ -227,7 +238,7 @@ proc read_netlist {path skip_title} {
                         set target [file join $run_dir $target]
                     }
                     # Kit model files are included by absolute path and are never read.
-                    if {[in_run_dir $target]} {
+                    if {[in_project $target]} {
                         if {![file exists $target]} {
                             fail "$where: included file $target does not exist"
                         }
@@ -282,11 +293,23 @@ if {[llength $open_stack] > 0} {
 
 # The macro is made of the subcircuits of the project's spice/ folder and those that signoff
 # supplies for the listed cells in cells.spice. Kit cells belong to whoever instantiates them.
-set project_root [file dirname [file dirname [file normalize [info script]]]]
 set macro_cells {}
 set sources [glob -nocomplain -directory [file join $project_root spice] *.spice]
-if {[file exists [file join $run_dir cells.spice]]} {
-    lappend sources [file join $run_dir cells.spice]
+set cells_file [file join $run_dir cells.spice]
+if {[file exists $cells_file]} {
+    lappend sources $cells_file
+    set channel [open $cells_file r]
+    set text [read $channel]
+    close $channel
+    foreach {match target} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+(\S+)} $text] {
+        set target [string trim $target "\"'"]
+        if {[file pathtype $target] ne "absolute"} {
+            set target [file join $run_dir $target]
+        }
+        if {[in_project $target] && [file exists $target]} {
+            lappend sources $target
+        }
+    }
 }
 foreach path $sources {
     set channel [open $path r]

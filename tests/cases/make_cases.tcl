@@ -197,7 +197,7 @@ write_wave [file join $here off wave.txt] [expr {[cycle_start 80] + 5}] [list \
 
 # Stand-ins named like the kit devices, with resistors only, since the tool reads node voltages alone.
 set standins "* resistor stand-ins for kit devices, $generated\n"
-foreach device {nfet_01v8 pfet_01v8 pfet_01v8_hvt nfet_g5v0d10v5} {
+foreach device {nfet_01v8 pfet_01v8 pfet_01v8_hvt special_nfet_01v8 nfet_g5v0d10v5} {
     append standins ".subckt sky130_fd_pr__$device d g s b w=1 l=0.15 ad=0 as=0 pd=0 ps=0 nf=1\n"
     append standins "rds d s 1meg\nrgs g s 1meg\nrbs b s 1meg\n.ends\n"
 }
@@ -333,3 +333,23 @@ vky ky 0 0"]
 # A bench over the limit with the macro under it, and the reverse.
 bench_case stress_bench 1.7 2.5 2.3
 bench_case stress_macro 2.2 1.4 1.3
+
+# CELL FROM A NETLIST KEY
+# signoff includes a cell listed by its netlist from cells.spice, by absolute path, so
+# the test writes that cells.spice into its copy. The routed cell's special nfet is the
+# macro's worst, gate-drain 2.1 V at 2 ns, over the 1.5 V of xtop.
+set netlist_dir [file join $here stress_netlist]
+write_file [file join $netlist_dir routed.spice] "* routed cell of the stress_netlist case, $generated
+.subckt routed d g s
+X0 d g s s sky130_fd_pr__special_nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+.ends
+"
+write_file [file join $netlist_dir standins.spice] $standins
+write_file [file join $netlist_dir run.sp] [stress_deck "* stress stress_netlist case, $generated" "
+.subckt nesvolt d g s d2
+xroute d g s routed
+xtop d2 g s s sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends nesvolt
+vmd md 0 pwl(0 0 1n 0 2n 2.1 3n 0)
+vmd2 md2 0 pwl(0 0 4n 0 5n 1.5 6n 0)
+xdut md 0 0 md2 nesvolt"]

@@ -1,0 +1,471 @@
+// Self-checking bench of the controller around the real-number model, with the reset test.
+`timescale 1ns/1ps
+
+module ctrl_tb;
+
+  // BENCH SIGNALS
+  logic       CLK = 1'b0;
+  logic       EN;
+  logic       TEST;
+  logic       RST_N;
+  logic       clock_running = 1'b1;
+  wire        CLKCTRL;
+  wire        RUN;
+  wire        HELD;
+  wire        PUMP_EN;
+  wire        LOAD_EN;
+  wire        READY;
+  wire  [7:0] COUNT;
+
+  always #10 if (clock_running) CLK = ~CLK;
+
+  ctrl dut (
+    .CLK(CLKCTRL), .EN(EN), .TEST(TEST), .RST_N(RST_N), .RUN(RUN), .HELD(HELD),
+    .PUMP_EN(PUMP_EN), .LOAD_EN(LOAD_EN), .READY(READY), .COUNT(COUNT)
+  );
+
+  nesvolt_model model (
+    .CLK(CLK), .EN(EN), .TEST(TEST), .PUMP_EN(PUMP_EN), .LOAD_EN(LOAD_EN),
+    .CLKCTRL(CLKCTRL), .RUN(RUN), .HELD(HELD)
+  );
+
+  // FIGURES
+  integer failures = 0;
+  integer checks = 0;
+  integer unknown_outputs = 0;
+  string  case_name = "setup";
+
+  task automatic check(input logic condition, input string what);
+    checks = checks + 1;
+    if (condition !== 1'b1) begin
+      failures = failures + 1;
+      $display("MISS %s at %0.1f ns: %s", case_name, $realtime, what);
+    end
+  endtask
+
+  // UNKNOWN OUTPUTS
+  logic watch_unknowns = 1'b0;
+
+  function automatic logic outputs_unknown();
+    return (^{PUMP_EN, LOAD_EN, READY, COUNT}) === 1'bx;
+  endfunction
+
+  task automatic note_unknowns();
+    if (outputs_unknown()) begin
+      unknown_outputs = unknown_outputs + 1;
+      if (unknown_outputs <= 5)
+        $display("UNKNOWN %s at %0.1f ns: PUMP_EN %b LOAD_EN %b READY %b COUNT %b",
+                 case_name, $realtime, PUMP_EN, LOAD_EN, READY, COUNT);
+    end
+  endtask
+
+  always @(PUMP_EN or LOAD_EN or READY or COUNT or CLK)
+    if (watch_unknowns)
+      note_unknowns();
+
+  // EDGE TIMES
+  realtime pump_rise = 0, pump_fall = 0, load_rise = 0, held_rise = 0, ready_rise = 0;
+  real     ready_vbias = 0;
+
+  always @(posedge PUMP_EN) pump_rise = $realtime;
+  always @(negedge PUMP_EN) pump_fall = $realtime;
+  always @(posedge LOAD_EN) load_rise = $realtime;
+  always @(posedge HELD) held_rise = $realtime;
+  always @(posedge READY) begin
+    ready_rise = $realtime;
+    ready_vbias = model.vbias;
+  end
+
+  // REFERENCE SKIP
+  // Kept apart from ctrl's own rule: the first skip is the first RUN = 0 that
+  // follows a RUN = 1, counted in CLK rising edges after the edge of the release.
+  integer  reference_edges = 0;
+  integer  reference_count = -1;
+  realtime reference_time = 0;
+  logic    reference_busy = 1'b0;
+  logic    reference_pumped = 1'b0;
+
+  always @(posedge PUMP_EN) begin
+    reference_busy = 1'b1;
+    reference_pumped = 1'b0;
+    reference_edges = 0;
+    reference_count = -1;
+  end
+
+  always @(negedge PUMP_EN) reference_busy = 1'b0;
+
+  always @(posedge CLK)
+    if (reference_busy && PUMP_EN === 1'b1 && $realtime > pump_rise) begin
+      reference_edges = reference_edges + 1;
+      if (RUN === 1'b1)
+        reference_pumped = 1'b1;
+      else if (reference_pumped) begin
+        reference_count = reference_edges;
+        reference_time = $realtime;
+        reference_busy = 1'b0;
+      end
+    end
+
+  // Every release must follow a HELD that rose after the last disable and was
+  // high at two clock edges.
+  always @(posedge PUMP_EN) begin
+    check(held_rise > pump_fall || pump_fall == 0, "PUMP_EN rose with no HELD since the last disable");
+    check($realtime - held_rise >= 20.0, "PUMP_EN rose under a period after HELD");
+  end
+
+  // WAITS
+  task automatic cycles(input integer count);
+    repeat (count) @(posedge CLK);
+  endtask
+
+  // Waits for a signal to rise, for at most a count of CLK edges.
+  `define AWAIT(signal, limit) \
+    fork \
+      wait (signal === 1'b1); \
+      cycles(limit); \
+    join_any \
+    disable fork; \
+    #0.1
+
+  task automatic at_phase(input real offset);
+    @(posedge CLK);
+    #(offset);
+  endtask
+
+  task automatic rest();
+    EN = 1'b0;
+    TEST = 1'b0;
+    RST_N = 1'b1;
+    clock_running = 1'b1;
+    `AWAIT(HELD, 40);
+    cycles(3);
+  endtask
+
+  // CHECK GROUPS
+  task automatic check_clear(input string what);
+    check({PUMP_EN, LOAD_EN, READY, COUNT} === 11'd0, {what, ": every output low"});
+    check({dut.release_sync, dut.enable_sync, dut.test_sync, dut.held_sync, dut.decided} === 9'd0,
+          {what, ": every flop clear"});
+  endtask
+
+  // Normal start: PUMP_EN within three periods of EN or of HELD, READY at the reference skip.
+  task automatic check_normal_start(input realtime enable_time, output integer edges);
+    realtime start;
+    `AWAIT(PUMP_EN, 60);
+    start = held_rise > enable_time ? held_rise : enable_time;
+    check(PUMP_EN === 1'b1, "PUMP_EN rises");
+    check(pump_rise - start <= 60.0 + 0.5, $sformatf("PUMP_EN %0.1f ns after EN or HELD", pump_rise - start));
+    `AWAIT(READY, 300);
+    check(READY === 1'b1 && reference_count > 0 && ready_rise == reference_time,
+          $sformatf("READY at the first skip (edge %0d, ready %0.1f ns, skip %0.1f ns)",
+                    reference_count, ready_rise, reference_time));
+    check(ready_vbias >= 3.42, $sformatf("VBIAS %0.3f V at READY", ready_vbias));
+    check(LOAD_EN === 1'b0 && COUNT === 8'd0, "no load and no count in normal mode");
+    edges = reference_count;
+  endtask
+
+  // Test: LOAD_EN after HELD, PUMP_EN one period later, COUNT at the reference skip and held.
+  task automatic check_test(input realtime test_time, output integer count);
+    realtime start;
+    `AWAIT(LOAD_EN, 80);
+    start = held_rise > test_time ? held_rise : test_time;
+    check(LOAD_EN === 1'b1 && PUMP_EN === 1'b0, "LOAD_EN rises ahead of PUMP_EN");
+    check(load_rise > held_rise && load_rise - start <= 60.0 + 0.5,
+          $sformatf("LOAD_EN %0.1f ns after TEST or HELD", load_rise - start));
+    `AWAIT(PUMP_EN, 5);
+    check(pump_rise - load_rise > 19.5 && pump_rise - load_rise < 20.5,
+          $sformatf("PUMP_EN %0.1f ns after LOAD_EN", pump_rise - load_rise));
+    `AWAIT(READY, 300);
+    check(READY === 1'b1 && COUNT == reference_count && ready_rise == reference_time,
+          $sformatf("COUNT %0d against the reference %0d", COUNT, reference_count));
+    count = COUNT;
+    cycles(12);
+    check(COUNT == count && READY === 1'b1 && LOAD_EN === 1'b1, "COUNT and READY held");
+  endtask
+
+  // CASES
+  integer normal_edges;
+  integer rest_count;
+  integer count;
+  integer edges;
+  integer phase;
+  integer delay;
+  integer stop;
+  realtime enable_time;
+
+  function automatic integer gap(input integer index);
+    case (index)
+      0: return 10;
+      1: return 50;
+      2: return 100;
+      3: return 150;
+      4: return 175;
+      5: return 185;
+      default: return 250;
+    endcase
+  endfunction
+
+  task automatic reset_cases();
+    // RESET WITH UNKNOWN INPUTS
+    case_name = "reset with unknown inputs";
+    EN = 1'bx;
+    TEST = 1'bx;
+    RST_N = 1'b0;
+    force dut.CLK = 1'bx;
+    force dut.RUN = 1'bx;
+    force dut.HELD = 1'bx;
+    #1;
+    watch_unknowns = 1'b1;
+    repeat (100) begin
+      note_unknowns();
+      #1;
+    end
+    check({PUMP_EN, LOAD_EN, READY, COUNT} === 11'd0, "outputs low in reset");
+    release dut.CLK;
+    release dut.RUN;
+    release dut.HELD;
+    EN = 1'b0;
+    TEST = 1'b0;
+    cycles(3);
+    RST_N = 1'b1;
+    repeat (100) begin
+      note_unknowns();
+      #1;
+    end
+    check_clear("after reset");
+    rest();
+  endtask
+
+  task automatic main_cases();
+    // NORMAL START FROM REST
+    case_name = "normal start";
+    at_phase(5.0);
+    enable_time = $realtime;
+    EN = 1'b1;
+    check_normal_start(enable_time, normal_edges);
+    $display("normal start: first skip %0d edges after the release", normal_edges);
+    cycles(20);
+    EN = 1'b0;
+    #0.1;
+    check_clear("disable");
+    rest();
+
+    // ENABLE AT EACH CLOCK PHASE
+    for (phase = 0; phase < 10; phase = phase + 1) begin
+      case_name = $sformatf("enable %0.1f ns after a CLK rise", 0.5 + 2.0 * phase);
+      at_phase(0.5 + 2.0 * phase);
+      enable_time = $realtime;
+      EN = 1'b1;
+      check_normal_start(enable_time, edges);
+      check(edges == normal_edges, $sformatf("%0d edges to the first skip, %0d from rest", edges, normal_edges));
+      rest();
+    end
+
+    // RE-ENABLE DURING THE DISCHARGE
+    for (delay = 0; delay < 7; delay = delay + 1) begin
+      case_name = $sformatf("re-enable %0d ns after a disable", gap(delay));
+      EN = 1'b1;
+      `AWAIT(READY, 300);
+      cycles(30);
+      at_phase(3.0);
+      EN = 1'b0;
+      #(gap(delay));
+      enable_time = $realtime;
+      EN = 1'b1;
+      check(PUMP_EN === 1'b0, "PUMP_EN low at the re-enable");
+      check_normal_start(enable_time, edges);
+      check(pump_rise > held_rise && held_rise > enable_time - gap(delay),
+            "release after the holds engaged");
+      check(edges == normal_edges, $sformatf("%0d edges to the first skip, %0d from rest", edges, normal_edges));
+      rest();
+    end
+
+    // TEST FROM REST
+    case_name = "test from rest";
+    at_phase(7.0);
+    TEST = 1'b1;
+    check_test($realtime, rest_count);
+    $display("test from rest: COUNT %0d", rest_count);
+    rest();
+
+    // TEST ENTERED IN REGULATION
+    case_name = "test entered in regulation";
+    EN = 1'b1;
+    `AWAIT(READY, 300);
+    cycles(50);
+    at_phase(4.0);
+    enable_time = $realtime;
+    TEST = 1'b1;
+    cycles(4);
+    check(PUMP_EN === 1'b0 && READY === 1'b0 && LOAD_EN === 1'b0, "pump stopped for the test");
+    check(HELD === 1'b0, "holds still open while VBIAS discharges");
+    check_test(enable_time, count);
+    check(count == rest_count, $sformatf("COUNT %0d, from rest %0d", count, rest_count));
+    rest();
+
+    // TEST AT THE NORMAL RELEASE
+    // TEST reaches the mode logic one edge after PUMP_EN has risen in normal
+    // mode, so the test must wait for a HELD taken after that short release.
+    case_name = "test at the normal release";
+    at_phase(5.0);
+    EN = 1'b1;
+    #25;
+    enable_time = $realtime;
+    TEST = 1'b1;
+    `AWAIT(PUMP_EN, 10);
+    check(PUMP_EN === 1'b1 && LOAD_EN === 1'b0, "normal release before the test is seen");
+    cycles(2);
+    check(PUMP_EN === 1'b0, "short release stopped");
+    check_test(enable_time, count);
+    check(count == rest_count, $sformatf("COUNT %0d, from rest %0d", count, rest_count));
+    rest();
+
+    // TEST DROPPED MID-COUNT, EN LOW
+    case_name = "test dropped mid-count";
+    TEST = 1'b1;
+    `AWAIT(PUMP_EN, 80);
+    cycles(rest_count / 2);
+    #3;
+    TEST = 1'b0;
+    #0.1;
+    check_clear("TEST dropped");
+    #40;
+    TEST = 1'b1;
+    check_test($realtime, count);
+    check(count == rest_count, $sformatf("COUNT %0d, from rest %0d", count, rest_count));
+    rest();
+
+    // TEST DROPPED MID-COUNT, EN HIGH
+    case_name = "test dropped mid-count with EN high";
+    EN = 1'b1;
+    TEST = 1'b1;
+    `AWAIT(PUMP_EN, 80);
+    cycles(rest_count / 2);
+    #3;
+    TEST = 1'b0;
+    cycles(4);
+    check(LOAD_EN === 1'b0 && PUMP_EN === 1'b0 && COUNT === 8'd0, "test stopped, count cleared");
+    enable_time = $realtime;
+    check_normal_start(enable_time, edges);
+    check(edges == normal_edges, $sformatf("%0d edges to the first skip, %0d from rest", edges, normal_edges));
+    TEST = 1'b1;
+    check_test($realtime, count);
+    check(count == rest_count, $sformatf("COUNT %0d, from rest %0d", count, rest_count));
+    rest();
+
+    // REPEATED TEST
+    case_name = "repeated test";
+    TEST = 1'b1;
+    check_test($realtime, count);
+    at_phase(12.0);
+    TEST = 1'b0;
+    #20;
+    TEST = 1'b1;
+    check(COUNT === 8'd0 && READY === 1'b0, "count cleared for the new test");
+    check_test($realtime, count);
+    check(count == rest_count, $sformatf("COUNT %0d, from rest %0d", count, rest_count));
+    rest();
+
+    // RESET DURING A START
+    case_name = "reset during a start";
+    EN = 1'b1;
+    `AWAIT(PUMP_EN, 80);
+    cycles(5);
+    #2;
+    RST_N = 1'b0;
+    #0.1;
+    check_clear("RST_N low");
+    cycles(10);
+    check_clear("RST_N held low");
+    enable_time = $realtime;
+    RST_N = 1'b1;
+    check_normal_start(enable_time, edges);
+    rest();
+
+    // CLOCK STOPPED WITH EN OR TEST
+    // Each stop comes 2 ns after a CLK edge, with CLK left high or low.
+    for (stop = 0; stop < 16; stop = stop + 1) begin : stops
+      logic test_mode;
+      logic stop_high;
+      integer point;
+      test_mode = stop >= 8;
+      stop_high = stop % 2;
+      point = (stop % 8) / 2;
+      case_name = $sformatf("%s stopped with CLK %s, %s", test_mode ? "TEST" : "EN", stop_high ? "high" : "low",
+                            point == 0 ? "before the release" : point == 1 ? "at the release"
+                            : point == 2 ? "mid start-up" : "after READY");
+      if (test_mode)
+        TEST = 1'b1;
+      else
+        EN = 1'b1;
+      case (point)
+        0: cycles(1);
+        1: begin
+          if (test_mode) begin
+            `AWAIT(LOAD_EN, 80);
+          end else begin
+            `AWAIT(PUMP_EN, 80);
+          end
+        end
+        2: begin `AWAIT(PUMP_EN, 80); cycles(10); end
+        3: begin `AWAIT(READY, 300); cycles(5); end
+      endcase
+      if (stop_high) @(posedge CLK); else @(negedge CLK);
+      #2;
+      clock_running = 1'b0;
+      EN = 1'b0;
+      TEST = 1'b0;
+      #50;
+      check_clear("clock stopped");
+      #300;
+      check_clear("clock stopped 350 ns");
+      rest();
+    end
+
+  endtask
+
+  // SATURATION
+  // Run apart with a load the pump cannot carry, so RUN never falls.
+  task automatic saturation_cases();
+    case_name = "count saturation";
+    TEST = 1'b1;
+    `AWAIT(PUMP_EN, 80);
+    cycles(254);
+    #1;
+    check(COUNT == 8'd254 && READY === 1'b0, $sformatf("COUNT %0d after 254 edges", COUNT));
+    cycles(1);
+    #1;
+    check(COUNT == 8'd255, $sformatf("COUNT %0d after 255 edges", COUNT));
+    cycles(100);
+    #1;
+    check(COUNT == 8'd255 && READY === 1'b0, $sformatf("COUNT %0d held at 255", COUNT));
+    check(model.vbias < 3.4, $sformatf("VBIAS %0.3f V held under the trip point", model.vbias));
+    rest();
+
+    case_name = "no skip in normal mode";
+    EN = 1'b1;
+    `AWAIT(PUMP_EN, 80);
+    cycles(400);
+    check(READY === 1'b0 && COUNT === 8'd0, "READY low and no count without a skip");
+    rest();
+  endtask
+
+  initial begin
+    reset_cases();
+    if ($test$plusargs("saturation"))
+      saturation_cases();
+    else
+      main_cases();
+    $display("failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+  initial begin
+    #5ms;
+    $display("ctrl_tb: no end within 5 ms of simulated time");
+    $fatal(1);
+  end
+
+endmodule

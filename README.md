@@ -15,10 +15,16 @@ are held at VDD and the divider is disconnected.
                        ▲ VREF                                     testload ◄── LOAD_EN ─────────┘
 ```
 
+A small controller (ctrl, SystemVerilog through the stock OpenROAD flow) raises PUMP_EN
+once the analog top reports HELD, sets READY at the first skip, and gives the production
+tester a test mode that switches in the internal 100 uA load and counts clock cycles
+from the release to the first skip (COUNT[7:0]).
+
 The whole circuit runs on transistors at every corner, with the pump core drawn in
-Magic and simulated from its extraction in every whole-circuit row. The test-mode
-controller (ctrl), the real-number model and the datasheet are not built yet.
-signoff/pending lists every open item with its reason.
+Magic and simulated from its extraction in every whole-circuit row, and with the routed
+controller extracted in the off bench. A real-number model (model/nesvolt_model.sv)
+takes its parameters from block runs at the corner. The datasheet is
+doc/datasheet.rst. signoff/pending lists every open item with its reason.
 
 ## Blocks
 
@@ -29,10 +35,13 @@ signoff/pending lists every open item with its reason.
 | divider | spice/divider.spice | res_high_po 400 k / 200 k, pfet_g5v0d10v5 top switch with level shifter, MIM compensation |
 | comparator | spice/comparator.spice | StrongARM with 4 um2 input pair, kickback neutralisation, 1.5 pF VREF decoupling, SR latch cleared by PUMP_EN |
 | testload | spice/testload.spice | VREF-referenced 10 uA bias, x10 mirror, nfet_g5v0d10v5 cascode, switched by LOAD_EN |
+| ctrl | rtl/ctrl.sv, flow/ | release after HELD, READY, test-mode COUNT, asynchronous clear released through a synchroniser; sky130_fd_sc_hd through the stock OpenROAD flow |
 
 spice/nesvolt.spice is the analog top (VDD VSS CLK VREF EN TEST PUMP_EN LOAD_EN VBIAS RUN
-HELD CLKCTRL). The benches include it and drive PUMP_EN from EN until ctrl exists. It is
-not a listed cell.
+HELD CLKCTRL). It is not a listed cell. The off bench runs the routed ctrl beside it as
+extracted by Magic (build/ctrl/ctrl.spice), the testmode bench runs ctrl's RTL in
+d_cosim, and the start-up, regulation and re-enable benches drive PUMP_EN from EN
+(ctrl adds at most three clock periods to a release).
 
 ![pump core layout](doc/plots/pump_core_layout.png)
 
@@ -73,37 +82,47 @@ benches with other jobs on the machine took 36 min 25 s.
 
 The project needs `signoff`, the sign-off tool installed on the design machines. Only a
 run whose last line is `SIGNOFF PASS` is signed off. Until the open items are closed the
-run ends in `SIGNOFF OPEN`.
+run of signoff/nesvolt.toml ends in `SIGNOFF OPEN`.
 
-Two commands do all the set-up on a fresh machine:
+`make -j 4 test` does everything that CI does (`.ci/run`): it runs the tool tests
+(`tclsh tests/run.tcl`), draws the pump core (build/layout), runs the stock OpenROAD
+flow on ctrl (`make flow`, build/ctrl) and extracts the routed controller
+(`make ctrl-extract`), builds ctrl's RTL for d_cosim, and then runs `signoff run` on
+each configuration in signoff/, side by side, printing each log when both have ended.
 
-- `make sim` runs the start-up bench at the typical corner and 100 uA, prints its
-  figures and draws VBIAS into doc/plots/startup_tt.png.
-- `make test` runs the tool tests (`tclsh tests/run.tcl`), draws the pump core
-  (`make layout`, into build/layout) and then runs `signoff run` on each configuration
-  in signoff/. CI runs `make sim` and `make test` through `.ci/run`.
+Outside CI:
 
-`make reenable-sweep` runs the re-enable bench at 20, 90 and 170 ns after the disable at
-slow and fast, and `make crossings` runs the block benches at the crossings of the
-specification's ranges (doc/crossings.rst). Neither is part of CI.
-
-`make unit BENCH=pump_unit CORNER=fast` runs one block bench. The unit benches are
-listed in signoff/nesvolt.toml and no row uses them, so sign-off does not run them.
+| Target | What it runs |
+|---|---|
+| `make sim` | the start-up bench at tt and 100 uA, and doc/plots/startup_tt.png |
+| `make unit BENCH=pump_unit CORNER=fast` | one block bench (the unit benches are in signoff/nesvolt.toml and no row uses them) |
+| `make reenable-sweep` | re-enables 20, 90 and 170 ns after the disable, at slow and fast |
+| `make crossings` | the block benches at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make load-sweep` | the start-up bench at tt at 25, 50 and 75 uA, for the datasheet's load curves |
+| `make datasheet` | the datasheet's tables (doc/datasheet_tables.rst) and plots from the last sign-off run and the load sweep |
+| `make noise` | the .noise estimate of the loop's front end at each corner |
+| `make wells` | start-up at slow and fast with the vertical bipolars of the pump switches |
+| `make holds` | released hold currents over the skips of a no-load regulation at fast |
+| `make model` | the model bench at tt |
 
 ## Benches
 
 | Bench | What it runs |
 |---|---|
 | startup | enable at 100 ns, 4 us at 100 uA or 5 us at no load |
-| regulation | VBIAS precharged to 3.62 V, 2.5 us at 100 uA or 5 us at no load |
-| off | start-up at 100 uA, disable at 2.3 us, disabled until 4.5 us with the clock running |
-| reenable | as off, with a re-enable 20 ns after the disable |
+| regulation | VBIAS precharged to 3.57 V, 2.5 us at 100 uA or 5 us at no load |
+| off | start-up at 100 uA with the routed ctrl extracted, disable at 1.5 us, disabled until 2.95 us with the clock running |
+| reenable | start-up, disable at 2.3 us and a re-enable 20 ns later |
+| testmode | TEST from rest with ctrl in d_cosim, and at tt TEST raised in regulation |
+| model | block runs for the model's parameters, the transistor start-up at 100 uA and the model in Icarus |
+| logic | ctrl with the model in Icarus: the self-checking bench and the reset test |
+| flow | OpenSTA on the routed ctrl at the slow and fast libraries, and the router's violations |
 | core (pump_core.toml) | the drawn core alone with the other blocks as schematics, in regulation at 100 uA |
 | plates_unit | clkgen with the core in regulation: guards, rise and fall times, node against output as each window opens |
 
-The transient step is limited to 0.1 ns, because at 1 ns a floating node could move by
-volts in one step (doc/failures.rst). A start-up run at 100 uA takes about 3 to 6 minutes
-of one thread with other runs beside it.
+The transient step is limited to 0.1 ns in every bench that measures stress, because
+at 1 ns a floating node could move by volts in one step (doc/failures.rst). The
+regulation and testmode benches, which measure no stress, use 0.25 ns.
 
 Every bench feeds VDD through 0.5 ohm, VREF through 1 kohm and CLK and EN through kit
 inverters, and loads VBIAS with 100 pF, 1 pF and 10 nA behind a 0 V ammeter. The post
@@ -122,3 +141,4 @@ scripts are product code in tools/:
 - doc/design_review.rst keeps the review findings with their fixes and covering runs.
 - doc/failures.rst keeps each design failure with its cause and fix.
 - doc/crossings.rst gives the block benches at the crossings of the specification's ranges.
+- doc/datasheet.rst is the datasheet.
