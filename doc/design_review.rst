@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and again
 after the first whole circuit ran. The table keeps each finding, the fix taken into the
 design and the run that covers it. "Sign-off run" is the ``signoff run
-signoff/nesvolt.toml`` that CI made on a clean clone of this design on 2026-12-25, on
-the extracted pump core (tt, slow and fast, 5 mismatch samples for the regulation
-bench). Other runs are ``signoff sim`` of the bench and corner named; the plates_unit
+signoff/nesvolt.toml`` made by ``make -j 4 test`` on the design of commit 563fcec, on
+the extracted pump core and the extracted ctrl (tt, slow and fast, 5 mismatch samples
+for the regulation bench). Where a row still quotes the CI run of the previous issue,
+it says so. Other runs are ``signoff sim`` of the bench and corner named; the plates_unit
 and off runs with a 0.05 ns step were made on the design before its last change to the
 enable sequencing outputs (gate capacitors on RELV, RELS, REL1 and the request latch,
 stronger RELV, RELS and REL1 drivers). Where a covering run has not been made, the table
@@ -40,8 +41,9 @@ says so.
    * - R3
      - serious
      - OUT1 leads VBIAS at start-up and puts about 2.7 V across a stage 2 PMOS.
-     - Stage 1 is parked with OUT1 held at VDD for about 480 ns (an RC delay, 18.6
-       cycles in clkgen_unit at tt) and OUT1 has a 2 pF reservoir.
+     - Stage 1 is parked with OUT1 held at VDD for about 360 ns (an RC delay, 18.6
+       cycles in clkgen_unit at tt, 18 in the model bench) and OUT1 has a 2 pF
+       reservoir.
      - Sign-off run, startup at 100 uA: the largest OUT1 - VBIAS is 0.078 V at tt,
        0.080 V at slow and 0.078 V at fast. Met.
    * - R4
@@ -57,11 +59,12 @@ says so.
      - On disable, small nodes reach VDD while VBIAS is still high, and an opened
        divider bottom lets TAP float up to VBIAS.
      - The divider switch is at the top and TAP is pulled to VSS. VBIAS has its own
-       hold that engages at once, and the stage holds engage about 180 ns later
-       through an RC delay that needs no clock.
+       hold that engages at once, and the stage holds engage later through an RC
+       delay that needs no clock (HELD 308 ns after the disable at tt, model bench).
      - off at slow with VREF 5 % high (1.26 V): 1.950 V, met (before the last change).
-       Sign-off run, off: 1.953, 1.920 and 2.024 V at tt, slow and fast; the fast
-       figure is in clkgen (R13). Open at fast.
+       Sign-off run, off, blocks of the analog top: worst 1.937, 1.881 and 2.067 V at
+       tt, slow and fast, the fast figure in clkgen (R13); with ctrl's kit cells the
+       figures are 2.357, 2.245 and 2.311 V (R16). Open.
    * - R6
      - serious
      - A stale RUN after disable gives a false READY, or pumps before the holds open.
@@ -79,14 +82,15 @@ says so.
      - clkgen has a latch in its own transistors that passes CLK to CLKCTRL only while
        EN or TEST is high, transparent while CLK is low.
      - Sign-off run, off at fast with the routed ctrl extracted and CLK running:
-       IDDOFF uA (1.60 uA without ctrl). Met.
+       1.63 uA (1.60 uA without ctrl in the CI run of the previous issue). Met.
    * - R8
      - serious
      - No-load runs hold no regulated pulse and do not fit the CPU budget.
      - No-load runs last 5 us and the measurement fails on fewer than two pulses in
        its window. The divider draws 6 uA.
      - tests/run.tcl (single-pulse case fails as it must). Sign-off run: every startup
-       and regulation run has a window. The whole CI job took 28 min 9 s. Met.
+       and regulation run has a window, once the regulation bench precharges VBIAS to
+       3.57 V, just above the new trip point. ``make -j 4 test`` took 27 min 20 s. Met.
    * - R9
      - minor
      - The test load draws current from VREF at all times.
@@ -117,15 +121,15 @@ says so.
        and windows that open as the node passes the stage output.
      - plates_unit: 10-90 % rise 3.4 to 3.9 ns (floating part 0.7 to 2.0 ns, conducting
        part 5.4 to 7.0 ns as 10-90 equivalents), fall 0.3 to 0.6 ns. Sign-off run: the
-       core's worst pair 1.90 to 1.96 V; core bench on the drawn core (pump_core.toml)
+       core's worst pair 1.88 to 1.96 V; core bench on the drawn core (pump_core.toml)
        at or under 2.0 V. Met for the core.
    * - R13
      - serious
      - Floating stack nodes and clocked keepers in clkgen reached 2.2 to 6.3 V.
      - clkgen rewritten by hand from a few gates, with ratioed latches, gate capacitors
        on stack nodes and light nodes, keepers on the PULL stack and an RC park delay.
-     - Sign-off run, startup at 0 and 100 uA: 1.945, 1.921 and 2.024 V at tt, slow and
-       fast; off 1.953, 1.920 and 2.024 V. Before the last change the fast figures were
+     - Sign-off run, startup at 0 and 100 uA: 1.944, 1.884 and 2.024 V at tt, slow and
+       fast. CI run of the previous issue: off 1.953, 1.920 and 2.024 V. Before the last change the fast figures were
        2.030 V (start-up) and 2.048 V (off), at RELV and at the request latch; now the
        worst pair is in the REL1 gate at the enable edge. Off at fast with a 0.05 ns
        step: 2.072 V against 2.062 V at 0.1 ns (an earlier driver version), so the
@@ -148,7 +152,8 @@ says so.
      - ctrl's clock passes the latch of R7, so no ctrl cell moves while disabled. The
        off bench runs ctrl as routed by the stock flow and extracted by Magic
        (junction areas, wiring capacitance), 944 transistors.
-     - Sign-off run, off: ctrl's worst pair OFFCTRL. Stack nodes inside
+     - Sign-off run, off: ctrl's worst pair is the drain-source of one device inside
+       a kit cell, 2.357, 2.245 and 2.311 V at tt, slow and fast. Stack nodes inside
        kit cells overshoot at fast while ctrl is clocked (2.28 V with a 0.02 ns step in
        the first 0.9 us of the off bench at fast, 2.40 V for ctrl alone), and ring
        further under trapezoidal integration with the 0.1 ns step. Open: stress_disable
@@ -160,8 +165,8 @@ says so.
      - The analog top holds a release off until the stage holds have engaged and
        reports HELD.
      - reenable bench (re-enable 20 ns after the disable, the worst restart of 20, 90
-       and 170 ns in make reenable-sweep at slow and fast): sign-off run restart 1.00,
-       1.54 and 0.83 us at tt, slow and fast, met; stress 1.970, 1.921 and 2.024 V,
+       and 170 ns in make reenable-sweep at slow and fast): sign-off run restart 0.98,
+       1.50 and 0.91 us at tt, slow and fast, met; stress 1.970, 1.884 and 2.024 V,
        open at fast.
    * - R18
      - serious
@@ -195,13 +200,13 @@ says so.
      - The PMOS opens only after its flying node has overshot, so the drain junction
        and its vertical PNP carry part of the transfer.
      - Windows open as the node passes the output (R18).
-     - Sign-off run, startup: a switch drain stands up to 0.92, 0.99 and 0.80 V above
+     - Sign-off run, startup: a switch drain stands up to 0.92, 0.99 and 0.81 V above
        its n-well at tt, slow and fast, and a latch node up to 0.84 V. The wells bench
        (``make wells``) adds the kit's vertical PNP (pnp_05v5, 19 emitters of
        0.68 um, the 8.7 um2 of a switch drain) at each PMOS switch drain of the
        extracted core, by the core's own node names. The collectors take 0.12 uA at
        fast and 0.43 uA at slow from the pump at 100 uA, and efficiency moves from
-       39.73 to 39.69 % at fast. Met: the drain junctions carry a negligible share of
+       39.73 to 39.69 % at fast and from 37.42 (sign-off run) to 37.37 % at slow. Met: the drain junctions carry a negligible share of
        the transfer.
    * - S2
      - serious
@@ -223,6 +228,6 @@ says so.
        raises LOAD_EN and PUMP_EN, and COUNT starts from zero.
      - Logic bench: a test from rest, one raised in regulation, one dropped mid-count,
        a repeated one and one at the normal release give the same count (43 with the
-       model's defaults). Sign-off run, testmode: COUNT TMTT from rest and TMREG with
+       model's defaults). Sign-off run, testmode: COUNT 36 from rest and 37 with
        TEST raised in regulation at tt, each equal to the first skip on transistors.
        Met.

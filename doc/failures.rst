@@ -247,7 +247,8 @@ pumped cycle while 8.9 pC reaches VBIAS. The difference is the plate wiring of t
 core (about 0.2 pF a plate), the auxiliary plates, the Miller capacitors, the final PMOS
 gates and the gate capacitors. Each of the last three was cut as far as the stress
 figures allowed in the attempts above, so the row stays in signoff/pending with 39.9 %
-as its best figure.
+as its best figure. The sign-off run of 563fcec, with the trip point at 3.55 V, gave
+39.8, 37.4 and 39.7 %.
 
 Mean VBIAS at no load at slow
 -----------------------------
@@ -272,6 +273,13 @@ gave 3.519 V for slow, 100 uA, sample 4, as in the CI run.
 A first rerun of those folders missed the ``set ngbehavior=hsa`` of signoff's start-up
 file and gave other means (3.598 V for the old divider where the CI run had 3.519 V).
 The figures above come from reruns with signoff's own start-up file.
+
+In the sign-off run of 563fcec all 30 runs met the row, from 3.477 to 3.746 V. The
+regulation bench there precharges VBIAS to 3.57 V, just above the new trip point, since
+with the 3.62 V of before one no-load run at slow (sample 2) held only one burst in its
+window and gave no figure. The same bench also limits its step to 0.25 ns: two of the
+cases above, rerun at 0.25 ns, gave 3.478 V against 3.476 V and 3.524 V against
+3.513 V.
 
 Controller stack nodes in the off bench
 ---------------------------------------

@@ -47,36 +47,37 @@ d_cosim, and the start-up, regulation and re-enable benches drive PUMP_EN from E
 
 ## Results
 
-Figures of the sign-off run that CI made on a clean clone of this design
-(`signoff run signoff/nesvolt.toml`, whole circuit with the extracted pump core, tt,
-slow and fast, 2026-12-25). The regulation bench runs 5 mismatch samples at each corner
-and load.
+doc/datasheet.rst gives the electrical characteristics over the corners with the
+specification's limit beside each, the plots and the test-mode timing. The main figures
+of the sign-off run (`make -j 4 test` on the design of commit 563fcec, whole circuit
+with the extracted pump core, tt, slow and fast, 5 mismatch samples for the regulation
+bench):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.611 | 3.593 | 3.613 |
-| Mean VBIAS, regulation bench, 0 and 100 uA (V) | 3.42 to 3.78 | 3.519 to 3.790 over the 30 runs, one outside (slow, no load) | | |
-| Start-up time at 100 uA (us) | 2.0 (stretch 1.0) | 0.729 | 1.208 | 0.558 |
-| Ripple at 100 uA (mV p-p) | 200 | 93.3 | 70.3 | 84.9 |
-| Efficiency at 100 uA (%) | 45 (stretch 55) | 39.9, unmet | 37.5, unmet | 39.9, unmet |
-| Supply current at no load (uA) | 200 | 51.1 | | |
-| Disabled supply current (uA) | 2 at fast | | | 1.60 |
-| Largest voltage on a 1.8 V device, start-up, 0 and 100 uA (V) | 2.0 | 1.945 | 1.921 | 2.024, unmet |
-| Largest voltage on a 1.8 V device, disable (V) | 2.0 | 1.953 | 1.920 | 2.024, unmet |
-| Re-enable 20 ns after disable: time to regulation (us) and stress (V), project rows | 2.0, 2.0 | 1.005, 1.970 | 1.538, 1.921 | 0.827, 2.024 |
-| Drawn core alone, worst pair in regulation (V) | 2.0 | 1.915 to 1.978 over the corners (pump_core.toml) | | |
+| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.565 | 3.548 | 3.566 |
+| Mean VBIAS, regulation bench, 0 and 100 uA, with mismatch (V) | 3.42 to 3.78 | 3.477 to 3.746 over the 30 runs | | |
+| Start-up time at 100 uA (us) | 2.0 (stretch 1.0) | 0.708 | 1.166 | 0.544 |
+| Ripple at 100 uA (mV p-p) | 200 | 96.1 | 70.7 | 88.4 |
+| Efficiency at 100 uA (%) | 45 (stretch 55) | 39.8, unmet | 37.4, unmet | 39.7, unmet |
+| Supply current at no load (uA) | 200 | 50.4 | | |
+| Disabled supply current, with ctrl (uA) | 2 at fast | | | 1.63 |
+| Largest voltage on a 1.8 V device, start-up, 0 and 100 uA (V) | 2.0 | 1.944 | 1.884 | 2.024, unmet |
+| Largest voltage on a 1.8 V device, disable, with ctrl (V) | 2.0 | 2.357, unmet | 2.245, unmet | 2.311, unmet |
+| Model start-up against transistors (%) | 10 | 2.4 | | |
+| Test-mode COUNT against the first skip (cycles) | 1 | 0 | 0 | 0 |
+| Logic bench: failures, checks, unknown outputs | 0, at least 50, 0 | 0, 365, 0 | | |
+| ctrl flow: setup and hold slack (ns), route violations | 0, 0 | | 5.75, 0.64 | 5.92, 0.14; 0 violations |
+| Drawn core alone, worst pair in regulation (V) | 2.0 | 1.911 to 1.978 over the corners (pump_core.toml) | | |
 
-The unmet rows stand in
-signoff/pending, with their attempts in doc/failures.rst. The worst pairs at fast are
-nodes of the clock generator at the enable edge. The typical start-up at 100 uA, drawn
-by `make sim` in the same CI run:
+The unmet rows stand in signoff/pending, with their attempts in doc/failures.rst. At the
+start-up edge the worst pairs at fast are nodes of the clock generator, and at the
+disable the worst pairs are stack nodes inside ctrl's kit cells.
 
-![VBIAS start-up at tt, 100 uA](doc/plots/startup_tt.png)
+![VBIAS start-up at 100 uA at the three corners](doc/plots/startup_corners.png)
 
-The pump core is 30111 um2. The whole CI job (`.ci/run` on a clean clone with an empty
-HOME) took 28 min 9 s on this machine (8 cores, nothing else running), of which the spec
-check of nesvolt.toml took 19.4 min and its fault 2.2 min. An earlier run of the same
-benches with other jobs on the machine took 36 min 25 s.
+The pump core is 30111 um2. `make -j 4 test` took 27 min 20 s on this machine (8
+cores), with the two configurations side by side.
 
 ## Use
 
@@ -94,7 +95,7 @@ Outside CI:
 
 | Target | What it runs |
 |---|---|
-| `make sim` | the start-up bench at tt and 100 uA, and doc/plots/startup_tt.png |
+| `make sim` | the start-up bench at tt and 100 uA, drawn into doc/plots/startup_tt.png |
 | `make unit BENCH=pump_unit CORNER=fast` | one block bench (the unit benches are in signoff/nesvolt.toml and no row uses them) |
 | `make reenable-sweep` | re-enables 20, 90 and 170 ns after the disable, at slow and fast |
 | `make crossings` | the block benches at the crossings of the specification's ranges (doc/crossings.rst) |
