@@ -77,7 +77,8 @@ disable the worst pairs are stack nodes inside ctrl's kit cells.
 ![VBIAS start-up at 100 uA at the three corners](doc/plots/startup_corners.png)
 
 The pump core is 30111 um2. `make -j 4 test` took 27 min 20 s on this machine (8
-cores), with the two configurations side by side.
+cores), with the two configurations side by side, and `.ci/run` on a clean clone of
+commit 8904594 with an empty HOME took 26 min 54 s and gave the same figures.
 
 ## Use
 
