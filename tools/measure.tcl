@@ -67,19 +67,12 @@ if {$mode ne "startup" && $cload ne ""} {
 
 # WAVE FILE
 
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 set wave_path [file join $run_dir wave.txt]
-if {![file readable $wave_path]} {
-    fail "cannot read $wave_path"
+if {[catch {read_wave_rows $wave_path} wave]} {
+    fail $wave
 }
-set channel [open $wave_path r]
-set text [read $channel]
-close $channel
-
-set lines [split [string trimright $text] "\n"]
-set names [regexp -all -inline {\S+} [lindex $lines 0]]
-if {[lindex $names 0] ne "time"} {
-    fail "$wave_path does not start with a time column (header: [lindex $lines 0])"
-}
+lassign $wave names rows
 if {[llength [lsearch -all -exact $names time]] > 1} {
     fail "$wave_path has several time columns: the deck must set wr_singlescale"
 }
@@ -109,26 +102,7 @@ proc key {name} {
 dict for {name position} $columns {
     set data([key $name]) {}
 }
-set width [llength $names]
-set number 1
-set previous ""
-foreach line [lrange $lines 1 end] {
-    incr number
-    set row [regexp -all -inline {\S+} $line]
-    if {[llength $row] != $width} {
-        fail "$wave_path:$number: [llength $row] values, the header has $width"
-    }
-    foreach item $row {
-        if {![string is double -strict $item] || [string match -nocase *nan* $item]
-                || [string match -nocase *inf* $item]} {
-            fail "$wave_path:$number: '$item' is not a number"
-        }
-    }
-    set time [lindex $row 0]
-    if {$previous ne "" && $time < $previous} {
-        fail "$wave_path:$number: time goes backwards"
-    }
-    set previous $time
+foreach row $rows {
     dict for {name position} $columns {
         lappend data([key $name]) [expr {double([lindex $row $position])}]
     }

@@ -80,6 +80,16 @@ proc in_project {path} {
     return [expr {[in_run_dir $path] || [string first "$project_root/" $path] == 0}]
 }
 
+# The file an .include names, a relative name counting from the run folder.
+proc include_path {target} {
+    global run_dir
+    set target [string trim $target "\"'"]
+    if {$target ne "" && [file pathtype $target] ne "absolute"} {
+        set target [file join $run_dir $target]
+    }
+    return $target
+}
+
 # Returns logical lines as {file line text}, joined and stripped.
 proc logical_lines {path skip_title} {
     if {![file readable $path]} {
@@ -230,12 +240,9 @@ proc read_netlist {path skip_title} {
                     }
                 }
                 .include - .inc {
-                    set target [string trim [lindex [words $line] 1] "\"'"]
+                    set target [include_path [lindex [words $line] 1]]
                     if {$target eq ""} {
                         fail "$where: .include without a file"
-                    }
-                    if {[file pathtype $target] ne "absolute"} {
-                        set target [file join $run_dir $target]
                     }
                     # Kit model files are included by absolute path and are never read.
                     if {[in_project $target]} {
@@ -302,10 +309,7 @@ if {[file exists $cells_file]} {
     set text [read $channel]
     close $channel
     foreach {match target} [regexp -all -inline -line -nocase {^\s*\.inc(?:lude)?\s+(\S+)} $text] {
-        set target [string trim $target "\"'"]
-        if {[file pathtype $target] ne "absolute"} {
-            set target [file join $run_dir $target]
-        }
+        set target [include_path $target]
         if {[in_project $target] && [file exists $target]} {
             lappend sources $target
         }

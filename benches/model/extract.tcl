@@ -4,47 +4,24 @@ proc extract_fail {message} {
 
 # WAVE FILES
 
+source [file join [file dirname [file normalize [info script]]] .. .. tools wave.tcl]
+
 # Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dict of lists.
 proc read_wave {path required} {
-    if {![file readable $path]} {
-        extract_fail "cannot read $path"
+    if {[catch {read_wave_rows $path} wave]} {
+        extract_fail $wave
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trimright $text] "\n"]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        extract_fail "$path does not start with a time column"
-    }
+    lassign $wave names rows
     foreach name $required {
         if {[lsearch -exact $names $name] < 0} {
             extract_fail "$path has no column $name"
         }
     }
-    set width [llength $names]
     set columns [dict create]
     foreach name $names {
         dict set columns $name {}
     }
-    set number 1
-    set previous ""
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != $width} {
-            extract_fail "$path:$number: [llength $row] values, the header has $width"
-        }
-        foreach item $row {
-            if {![string is double -strict $item] || [string match -nocase *nan* $item]
-                    || [string match -nocase *inf* $item]} {
-                extract_fail "$path:$number: '$item' is not a number"
-            }
-        }
-        if {$previous ne "" && [lindex $row 0] < $previous} {
-            extract_fail "$path:$number: time goes backwards"
-        }
-        set previous [lindex $row 0]
+    foreach row $rows {
         foreach name $names item $row {
             dict lappend columns $name [expr {double($item)}]
         }
