@@ -19,11 +19,12 @@ module ctrl (
   logic       clear_n;
   logic [1:0] release_sync;
   logic       active;
+  logic       gated_clock;  // CLK, stopped while READY holds
 
   assign clear_n = RST_N & (EN | TEST);
   assign active  = release_sync[1];
 
-  always_ff @(posedge CLK or negedge clear_n)
+  always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n) release_sync <= '0;
     else          release_sync <= {release_sync[0], 1'b1};
 
@@ -34,7 +35,7 @@ module ctrl (
   logic [1:0] test_sync;
   logic [1:0] held_sync;
 
-  always_ff @(posedge CLK or negedge clear_n)
+  always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n) begin
       enable_sync <= '0;
       test_sync   <= '0;
@@ -66,7 +67,7 @@ module ctrl (
   // second one on, and COUNT gives the index of that edge from the release.
   logic decided;
 
-  always_ff @(posedge CLK or negedge active)
+  always_ff @(posedge gated_clock or negedge active)
     if (!active) begin
       PUMP_EN <= 1'b0;
       LOAD_EN <= 1'b0;
@@ -88,4 +89,41 @@ module ctrl (
         COUNT <= COUNT + 8'd1;
     end
 
+  // CLOCK GATE
+  // Once READY is set and no restart is pending, every flop holds its value and
+  // only EN or TEST can move the state. Each raw input is compared with both of
+  // its synchroniser stages, so a change opens the gate without a clock and keeps
+  // it open until the restart has cleared READY. A disable clears READY directly.
+  // An input that changes at a CLK rise can shorten the first pulse, when only the
+  // first synchroniser stages have an input that differs from their output.
+  logic settled;
+  logic clock_on;
+
+  assign settled  = (enable_sync == {2{EN}}) & (test_sync == {2{TEST}});
+  assign clock_on = ~READY | restart | ~settled;
+
+  // The kit's integrated gate is placed rather than a latch and an AND from the
+  // RTL, because its Liberty times GATE against CLK with its own setup and hold,
+  // which the flow then checks at both corners like any other flop.
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(clock_on), .GCLK(gated_clock));
+
 endmodule
+
+// Yosys defines SYNTHESIS, so the flow takes the kit's cell from its Liberty and
+// Icarus takes this model of it.
+`ifndef SYNTHESIS
+module sky130_fd_sc_hd__dlclkp_1 (
+  input  logic CLK,
+  input  logic GATE,
+  output logic GCLK
+);
+
+  logic enable;
+
+  always_latch
+    if (!CLK) enable = GATE;
+
+  assign GCLK = CLK & enable;
+
+endmodule
+`endif

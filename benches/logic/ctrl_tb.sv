@@ -118,6 +118,32 @@ module ctrl_tb;
     repeat (count) @(posedge CLK);
   endtask
 
+  // GATED CLOCK
+  integer gated_edges = 0;
+
+  always @(posedge dut.gated_clock) gated_edges = gated_edges + 1;
+
+  function automatic logic [28:0] flops();
+    return {dut.release_sync, dut.enable_sync, dut.test_sync, dut.held_sync, dut.decided,
+            PUMP_EN, LOAD_EN, READY, COUNT};
+  endfunction
+
+  // Counts the edges of ctrl's own clock over a count of CLK periods. With
+  // none expected, every flop must also hold.
+  task automatic check_gated_edges(input integer periods, input integer expected, input string what);
+    integer edges_before;
+    logic [28:0] held_state;
+    edges_before = gated_edges;
+    held_state = flops();
+    cycles(periods);
+    #0.1;
+    check(gated_edges - edges_before == expected,
+          $sformatf("%s: %0d edges of the gated clock in %0d periods, %0d expected",
+                    what, gated_edges - edges_before, periods, expected));
+    if (expected == 0)
+      check(flops() === held_state, {what, ": every flop held"});
+  endtask
+
   // Waits for a signal to rise, for at most a count of CLK edges.
   `define AWAIT(signal, limit) \
     fork \
@@ -179,7 +205,7 @@ module ctrl_tb;
     check(READY === 1'b1 && COUNT == reference_count && ready_rise == reference_time,
           $sformatf("COUNT %0d against the reference %0d", COUNT, reference_count));
     count = COUNT;
-    cycles(12);
+    check_gated_edges(12, 0, "test mode after READY");
     check(COUNT == count && READY === 1'b1 && LOAD_EN === 1'b1, "COUNT and READY held");
   endtask
 
@@ -188,6 +214,7 @@ module ctrl_tb;
   integer rest_count;
   integer count;
   integer edges;
+  integer enable_edges;
   integer phase;
   integer delay;
   integer stop;
@@ -244,7 +271,7 @@ module ctrl_tb;
     EN = 1'b1;
     check_normal_start(enable_time, normal_edges);
     $display("normal start: first skip %0d edges after the release", normal_edges);
-    cycles(20);
+    check_gated_edges(20, 0, "normal mode after READY");
     EN = 1'b0;
     #0.1;
     check_clear("disable");
@@ -266,14 +293,17 @@ module ctrl_tb;
       case_name = $sformatf("re-enable %0d ns after a disable", gap(delay));
       EN = 1'b1;
       `AWAIT(READY, 300);
-      cycles(30);
+      check_gated_edges(30, 0, "before the disable");
       at_phase(3.0);
       EN = 1'b0;
       #(gap(delay));
       enable_time = $realtime;
       EN = 1'b1;
       check(PUMP_EN === 1'b0, "PUMP_EN low at the re-enable");
+      enable_edges = gated_edges;
       check_normal_start(enable_time, edges);
+      check(gated_edges > enable_edges, "gated clock running again after the re-enable");
+      check_gated_edges(10, 0, "after READY again");
       check(pump_rise > held_rise && held_rise > enable_time - gap(delay),
             "release after the holds engaged");
       check(edges == normal_edges, $sformatf("%0d edges to the first skip, %0d from rest", edges, normal_edges));
@@ -292,11 +322,11 @@ module ctrl_tb;
     case_name = "test entered in regulation";
     EN = 1'b1;
     `AWAIT(READY, 300);
-    cycles(50);
+    check_gated_edges(50, 0, "normal mode after READY");
     at_phase(4.0);
     enable_time = $realtime;
     TEST = 1'b1;
-    cycles(4);
+    check_gated_edges(4, 4, "test started");
     check(PUMP_EN === 1'b0 && READY === 1'b0 && LOAD_EN === 1'b0, "pump stopped for the test");
     check(HELD === 1'b0, "holds still open while VBIAS discharges");
     check_test(enable_time, count);
@@ -364,6 +394,29 @@ module ctrl_tb;
     check(COUNT === 8'd0 && READY === 1'b0, "count cleared for the new test");
     check_test($realtime, count);
     check(count == rest_count, $sformatf("COUNT %0d, from rest %0d", count, rest_count));
+    rest();
+
+    // EN CHANGED AFTER A TEST
+    // Only EN's synchroniser moves, for two edges, and the test holds.
+    case_name = "EN changed after a test";
+    TEST = 1'b1;
+    check_test($realtime, count);
+    at_phase(6.0);
+    EN = 1'b1;
+    check_gated_edges(6, 2, "EN raised");
+    check(COUNT == count && READY === 1'b1 && LOAD_EN === 1'b1 && PUMP_EN === 1'b1, "test held with EN high");
+    at_phase(15.0);
+    EN = 1'b0;
+    check_gated_edges(6, 2, "EN dropped");
+    check(COUNT == count && READY === 1'b1 && LOAD_EN === 1'b1 && PUMP_EN === 1'b1, "test held with EN low");
+    EN = 1'b1;
+    #37;
+    enable_time = $realtime;
+    TEST = 1'b0;
+    check_gated_edges(3, 3, "test ended with EN high");
+    check(LOAD_EN === 1'b0 && PUMP_EN === 1'b0 && COUNT === 8'd0 && READY === 1'b0, "test stopped, count cleared");
+    check_normal_start(enable_time, edges);
+    check(edges == normal_edges, $sformatf("%0d edges to the first skip, %0d from rest", edges, normal_edges));
     rest();
 
     // RESET DURING A START
