@@ -49,16 +49,25 @@ unit:
 	$(SIGNOFF) sim signoff/nesvolt.toml $(BENCH) --corner $(or $(CORNER),tt)
 
 # CROSSINGS
-# Outside CI. Each block bench runs at every crossing, two simulations at a time, e.g.
+# Outside CI. Each block bench runs at every block crossing and the start-up bench at
+# 100 uA at its own two, two simulations at a time, e.g.
 # make crossings CROSSING_BENCHES="comparator_unit divider_unit"
 CROSSING_CONFIG = benches/crossings/crossings.toml
 CROSSING_JOBS = 2
 CROSSING_DIR = build/crossings
 CROSSING_CORNERS = slow_cold slow_hot fast_hot_low_supply slow_passives_fast fast_passives_slow
-CROSSING_BENCHES = comparator_unit divider_unit testload_unit clkgen_unit plates_unit pump_unit
-CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_DIR)/$(bench).$(corner)))
+CROSSING_BENCHES = comparator_unit divider_unit testload_unit clkgen_unit plates_unit pump_unit startup
+CROSSING_CORNERS_startup = fast_cold typical_high_supply
 
-crossings:
+# The block benches keep the schematic core, and the start-up bench runs on the extracted one
+CROSSING_OPTIONS = --schematic
+CROSSING_OPTIONS_startup = --at iload=1e-4
+
+crossing_corners = $(or $(CROSSING_CORNERS_$(1)),$(CROSSING_CORNERS))
+crossing_options = $(or $(CROSSING_OPTIONS_$(1)),$(CROSSING_OPTIONS))
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(call crossing_corners,$(bench)),$(CROSSING_DIR)/$(bench).$(corner)))
+
+crossings: build/layout/pump_core.gds
 	rm -rf $(CROSSING_DIR)
 	mkdir -p $(CROSSING_DIR)
 	$(MAKE) -j $(CROSSING_JOBS) $(addsuffix .txt,$(CROSSING_RUNS))
@@ -67,7 +76,8 @@ crossings:
 # A failed run is recorded in its .status and reported by the table, not stopped here.
 $(CROSSING_DIR)/%.txt:
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-		--out $(CROSSING_DIR)/$* > $@ 2>&1; echo $$? > $(CROSSING_DIR)/$*.status
+		$(call crossing_options,$(word 1,$(subst ., ,$*))) --out $(CROSSING_DIR)/$* > $@ 2>&1; \
+		echo $$? > $(CROSSING_DIR)/$*.status
 
 # RE-ENABLE SWEEP
 # Outside CI. The reenable bench with the re-enable at three points of the output
@@ -253,3 +263,41 @@ sim unit signoff reenable-sweep: build/ctrl/ctrl.spice
 .PHONY: model
 model: build/layout/pump_core.gds
 	$(SIGNOFF) sim signoff/nesvolt.toml model --corner tt --out build/model
+
+# POWER BREAKDOWN
+# Outside CI. The losses bench at one corner, e.g. make losses CORNER=slow, or at tt,
+# slow and fast, two simulations at a time, for the datasheet's power breakdown
+# (doc/power_breakdown.rst). The run is named by its commit, and as changed when
+# spice/, benches/, tools/ or signoff/ differ from it as the runs start.
+LOSSES_DIR = build/losses
+LOSSES_CORNERS = tt slow fast
+
+.PHONY: losses power-breakdown
+losses power-breakdown: build/layout/pump_core.gds build/ctrl/ctrl.spice
+
+losses:
+	rm -f $(LOSSES_DIR)/$(or $(CORNER),tt).log
+	$(MAKE) $(LOSSES_DIR)/$(or $(CORNER),tt).log
+	@sed -n '/^Supply current over/,$$p' $(LOSSES_DIR)/$(or $(CORNER),tt).log
+
+power-breakdown:
+	rm -f $(addprefix $(LOSSES_DIR)/,$(addsuffix .log,$(LOSSES_CORNERS)))
+	mkdir -p $(LOSSES_DIR)
+	commit=$$(git rev-parse --short HEAD); \
+		changes=$$(git status --porcelain -- spice benches tools signoff); \
+		echo "the design of commit $$commit$${changes:+ with uncommitted changes}" > $(LOSSES_DIR)/run.txt
+	$(MAKE) -j 2 $(addprefix $(LOSSES_DIR)/,$(addsuffix .log,$(LOSSES_CORNERS)))
+	tclsh tools/losses.tcl document -out doc/power_breakdown.rst -run "$$(cat $(LOSSES_DIR)/run.txt)" \
+		$(foreach corner,$(LOSSES_CORNERS),$(corner)=$(LOSSES_DIR)/$(corner).log)
+	@for corner in $(LOSSES_CORNERS); do \
+		echo "== $$corner"; sed -n '/^Supply current over/,$$p' $(LOSSES_DIR)/$$corner.log; \
+	done
+
+# The figures and the table are the post script's log, kept beside the run folder.
+$(LOSSES_DIR)/%.log:
+	rm -rf $(LOSSES_DIR)/$*
+	mkdir -p $(LOSSES_DIR)
+	$(SIGNOFF) sim signoff/nesvolt.toml losses --corner $* --out $(LOSSES_DIR)/$* > $(LOSSES_DIR)/$*.txt 2>&1 \
+		|| { tail -n 20 $(LOSSES_DIR)/$*.txt; exit 1; }
+	grep -q '^idd_ua = ' $(LOSSES_DIR)/$*/spec/losses/$*/post.log
+	cp $(LOSSES_DIR)/$*/spec/losses/$*/post.log $@

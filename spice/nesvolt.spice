@@ -5,7 +5,11 @@ XDIV VDD VSS VBIAS ENABLE TAP divider
 XCMP VDD VSS CKCMP TAP VREF ENABLE RUN comparator
 XLOAD VDD VSS VREF LOAD_EN VBIAS testload
 
+XWIRES VSS CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 CKCMP RUN ENABLE TAP LOAD_EN VBIAS RELV RELV_N RELS RELS_N REL1 REL1_N nesvolt_wires
+.ends nesvolt
+
 * ESTIMATED WIRE LOADS
+.subckt nesvolt_wires VSS CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 CKCMP RUN ENABLE TAP LOAD_EN VBIAS RELV RELV_N RELS RELS_N REL1 REL1_N
 * Plate routes run about 150 um from the drivers to the capacitor array
 Cwire_ck1_1 CK1_1 VSS 30f
 Cwire_ck2_1 CK2_1 VSS 30f
@@ -28,4 +32,4 @@ Cwire_rels RELS VSS 10f
 Cwire_rels_n RELS_N VSS 10f
 Cwire_rel1 REL1 VSS 10f
 Cwire_rel1_n REL1_N VSS 10f
-.ends nesvolt
+.ends nesvolt_wires

@@ -49,16 +49,14 @@ proc expect_line {result label device pair volts time} {
     }
 }
 
-# The bench figure, when given, is checked too; without it the bench must have no device.
-proc expect_worst {result device pair volts time {bench_volts ""}} {
+# The other figures are given as name and volts pairs, and the run must print no more.
+proc expect_worst {result device pair volts time {others {}}} {
     set values [figures $result]
-    if {$bench_volts eq ""} {
-        expect_figures $values {stress_v}
-    } else {
-        expect_figures $values {stress_v bench_stress_v}
-        expect_figure $values bench_stress_v $bench_volts 1e-4
-    }
+    expect_figures $values [list stress_v {*}[dict keys $others]]
     expect_figure $values stress_v $volts 1e-4
+    dict for {name expected} $others {
+        expect_figure $values $name $expected 1e-4
+    }
     expect_line $result worst $device $pair $volts $time
 }
 
@@ -76,11 +74,12 @@ proc expect_text {result lines} {
 # In cases a and b the blocks of the macro are xa (blk_a) and xb (wrap, holding inner), and
 # the kit inverter xc, placed by the deck itself, is the bench's.
 test "stress case a: gate-drain of xa.xm1, drain above gate" {
-    expect_worst [run_tool stress.tcl [list -dir [simulate stress_a]]] xa.xm1 gate-drain 1.9 0.002 1.1
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_a]]] xa.xm1 gate-drain 1.9 0.002 {bench_stress_v 1.1 analog_stress_v 1.9}
 }
 
 test "stress case b: drain-source of xb.xin.xm2, drain above source" {
-    expect_worst [run_tool stress.tcl [list -dir [simulate stress_b]]] xb.xin.xm2 drain-source 1.7 0.006 1.1
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_b]]] xb.xin.xm2 drain-source 1.7 0.006 \
+        {bench_stress_v 1.1 analog_stress_v 1.7}
 }
 
 test "stress ranks the other devices of the macro" {
@@ -99,31 +98,33 @@ test "stress names the worst device of each block" {
 }
 
 test "stress counts forward junctions and skips reverse ones" {
-    expect_worst [run_tool stress.tcl [list -dir [simulate stress_junction]]] xj2.xm body-drain 1.7 0.003
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_junction]]] xj2.xm body-drain 1.7 0.003 {analog_stress_v 1.7}
 }
 
 test "stress reads its run folder from SIGNOFF_DIR" {
-    expect_worst [run_tool stress.tcl {} [simulate stress_b]] xb.xin.xm2 drain-source 1.7 0.006 1.1
+    expect_worst [run_tool stress.tcl {} [simulate stress_b]] xb.xin.xm2 drain-source 1.7 0.006 \
+        {bench_stress_v 1.1 analog_stress_v 1.7}
 }
 
 test "stress leaves kit model files unread" {
     set folder [simulate stress_a]
     add_to_deck $folder ".include /opt/pdk/nokit/libs.tech/models.spice"
-    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002 1.1
+    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002 \
+        {bench_stress_v 1.1 analog_stress_v 1.9}
 }
 
 # MACRO AND BENCH
 
 test "stress keeps a bench device over the limit out of the macro figure" {
     set result [run_tool stress.tcl [list -dir [simulate stress_bench]]]
-    expect_worst $result xdut.xcore.xm1 gate-drain 1.7 0.002 2.5
+    expect_worst $result xdut.xcore.xm1 gate-drain 1.7 0.002 {bench_stress_v 2.5 analog_stress_v 1.7}
     expect_line $result bench xdriver gate-drain 2.5 0.004
     expect_text $result {{stress rank 2: xdut.xtop gate-drain 1.5000 V}}
 }
 
 test "stress keeps a bench device under the macro in the bench figure" {
     set result [run_tool stress.tcl [list -dir [simulate stress_macro]]]
-    expect_worst $result xdut.xcore.xm1 gate-drain 2.2 0.002 1.4
+    expect_worst $result xdut.xcore.xm1 gate-drain 2.2 0.002 {bench_stress_v 1.4 analog_stress_v 2.2}
     expect_line $result bench xdriver gate-drain 1.4 0.004
 }
 
@@ -133,8 +134,18 @@ test "stress reads a cell that cells.spice includes from the project" {
     set routed [file join $root tests cases stress_netlist routed.spice]
     write_text [file join $folder cells.spice] ".include \"$routed\"\n"
     set result [run_tool stress.tcl [list -dir [simulate_folder $folder]]]
-    expect_worst $result xdut.xroute.x0 gate-drain 2.1 0.002
+    expect_worst $result xdut.xroute.x0 gate-drain 2.1 0.002 {analog_stress_v 2.1}
     expect_text $result {{stress rank 2: xdut.xtop gate-drain 1.5000 V}}
+}
+
+test "stress fails when a cell included from the project is newer than the run" {
+    global root
+    set folder [scratch_copy stress_netlist]
+    set routed [file join $root tests cases stress_netlist routed.spice]
+    write_text [file join $folder cells.spice] ".include \"$routed\"\n"
+    simulate_folder $folder
+    file mtime [file join $folder run.sp] [expr {[file mtime $routed] - 10}]
+    expect_failure [run_tool stress.tcl [list -dir $folder]] {routed.spice changed after the run's deck}
 }
 
 test "stress puts a kit cell of the bench with the bench" {
@@ -142,7 +153,7 @@ test "stress puts a kit cell of the bench with the bench" {
     set path [file join $folder run.sp]
     write_text $path [string map {"vdd dd 0 pwl(0 0 3n 0 4n 2.5 5n 0)" "vdd dd 0 0"} [read_text $path]]
     set result [run_tool stress.tcl [list -dir [simulate_folder $folder]]]
-    expect_worst $result xdut.xcore.xm1 gate-drain 1.7 0.002 2.3
+    expect_worst $result xdut.xcore.xm1 gate-drain 1.7 0.002 {bench_stress_v 2.3 analog_stress_v 1.7}
     expect_line $result bench xkit.x1 gate-drain 2.3 0.007
 }
 
@@ -153,34 +164,79 @@ test "stress fails when no device belongs to the macro" {
     expect_failure [run_tool stress.tcl [list -dir [simulate_folder $folder]]] {no 1.8 V device of the macro}
 }
 
+# CONTROLLER AND ANALOG TOP
+
+test "stress keeps the controller in the macro figure and out of the analog top's" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_controller_high]]]
+    expect_worst $result xctrl.x0 gate-source 2.3 0.007 {analog_stress_v 1.9 bench_stress_v 2.6}
+    expect_line $result "analog worst" xdut.xcore.xm1 gate-drain 1.9 0.002
+    expect_text $result {{stress rank 3: xdut.xtop gate-drain 1.5000 V}}
+}
+
+test "stress gives the analog top's figure when it is the macro's worst" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_controller_low]]]
+    expect_worst $result xdut.xcore.xm1 gate-drain 2.1 0.002 {analog_stress_v 2.1 bench_stress_v 2.6}
+    expect_line $result "analog worst" xdut.xcore.xm1 gate-drain 2.1 0.002
+    expect_line $result "block xctrl" xctrl.x0 gate-source 1.7 0.007
+}
+
+test "stress without a controller gives the macro figure for the analog top" {
+    expect_line [run_tool stress.tcl [list -dir [simulate stress_bench]]] "analog worst" \
+        xdut.xcore.xm1 gate-drain 1.7 0.002
+}
+
+test "stress -cell ctrl takes the controller alone and no analog figure" {
+    set result [run_tool stress.tcl [list -dir [simulate stress_controller_high] -cell ctrl]]
+    expect_worst $result xctrl.x0 gate-source 2.3 0.007 {bench_stress_v 2.6}
+    expect_line $result "outside ctrl" xdut.xcore.xm1 gate-drain 1.9 0.002
+}
+
+test "stress fails when the macro has no device outside the controller" {
+    set folder [scratch_copy stress_controller_high]
+    set path [file join $folder run.sp]
+    write_text $path [string map {"xdut md 0 0 0 md2 nesvolt" ""} [read_text $path]]
+    expect_failure [run_tool stress.tcl [list -dir [simulate_folder $folder]]] \
+        {no 1.8 V device of the macro outside ctrl}
+}
+
+test "stress fails when every pair of the analog top is shorted" {
+    set folder [scratch_copy stress_controller_high]
+    set path [file join $folder run.sp]
+    write_text $path [string map {"xcore d g s blk_a" "" "xdut md 0 0 0 md2 nesvolt" "xdut md 0 0 0 0 nesvolt"} \
+        [read_text $path]]
+    expect_failure [run_tool stress.tcl [list -dir [simulate_folder $folder]]] \
+        {every terminal pair of every 1.8 V device of the macro outside ctrl is shorted}
+}
+
 # ONE CELL
 
 test "stress -cell blk_a takes the higher block of case a" {
     set result [run_tool stress.tcl [list -dir [simulate stress_a] -cell blk_a]]
-    expect_worst $result xa.xm1 gate-drain 1.9 0.002 1.1
+    expect_worst $result xa.xm1 gate-drain 1.9 0.002 {bench_stress_v 1.1}
     expect_line $result "outside blk_a" xb.xin.xm2 drain-source 1.6 0.006
 }
 
 test "stress -cell wrap takes the lower block of case a" {
     set result [run_tool stress.tcl [list -dir [simulate stress_a] -cell wrap]]
-    expect_worst $result xb.xin.xm2 drain-source 1.6 0.006 1.1
+    expect_worst $result xb.xin.xm2 drain-source 1.6 0.006 {bench_stress_v 1.1}
     expect_line $result "outside wrap" xa.xm1 gate-drain 1.9 0.002
 }
 
 test "stress -cell blk_a takes the lower block of case b" {
     set result [run_tool stress.tcl [list -dir [simulate stress_b] -cell blk_a]]
-    expect_worst $result xa.xm1 gate-drain 1.2 0.004 1.1
+    expect_worst $result xa.xm1 gate-drain 1.2 0.004 {bench_stress_v 1.1}
     expect_line $result "outside blk_a" xb.xin.xm2 drain-source 1.7 0.006
 }
 
 test "stress -cell wrap takes the higher block of case b" {
     set result [run_tool stress.tcl [list -dir [simulate stress_b] -cell wrap]]
-    expect_worst $result xb.xin.xm2 drain-source 1.7 0.006 1.1
+    expect_worst $result xb.xin.xm2 drain-source 1.7 0.006 {bench_stress_v 1.1}
     expect_line $result "outside wrap" xa.xm1 gate-drain 1.2 0.004
 }
 
 test "stress -cell reaches a cell nested in another" {
-    expect_worst [run_tool stress.tcl [list -dir [simulate stress_b] -cell INNER]] xb.xin.xm2 drain-source 1.7 0.006 1.1
+    expect_worst [run_tool stress.tcl [list -dir [simulate stress_b] -cell INNER]] xb.xin.xm2 drain-source 1.7 0.006 \
+        {bench_stress_v 1.1}
 }
 
 test "stress -cell fails without a name" {
@@ -275,7 +331,8 @@ X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 "
-    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002 1.1
+    expect_worst [run_tool stress.tcl [list -dir $folder]] xa.xm1 gate-drain 1.9 0.002 \
+        {bench_stress_v 1.1 analog_stress_v 1.9}
 }
 
 test "stress fails on a repeated cell definition that differs" {

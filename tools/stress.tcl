@@ -52,6 +52,9 @@ set low_voltage_devices {
     sky130_fd_pr__special_pfet_01v8_hvt p
 }
 
+# Left out of the analog top's figure
+set controller ctrl
+
 # NETLIST READING
 
 # Dot commands that carry no connectivity.
@@ -187,6 +190,7 @@ proc add_element {element} {
 }
 
 set repeat_count 0
+set project_netlists {}
 
 proc same_definition {first second} {
     if {[dict get $first ports] ne [dict get $second ports]} {
@@ -248,6 +252,9 @@ proc read_netlist {path skip_title} {
                     if {[in_project $target]} {
                         if {![file exists $target]} {
                             fail "$where: included file $target does not exist"
+                        }
+                        if {![in_run_dir $target]} {
+                            lappend ::project_netlists $target
                         }
                         read_netlist $target 0
                     }
@@ -337,8 +344,9 @@ if {$cell ne ""} {
 
 # FLATTENING
 
-# Each device is {path type drain gate source body group}, where group is scope (the macro,
-# or the cell given), outside (the rest of the macro) or bench.
+# Each device is {path type drain gate source body group analog}, where group is scope (the
+# macro, or the cell given), outside (the rest of the macro) or bench, and analog is 1 for a
+# device of the macro outside the controller.
 set devices {}
 
 proc map_net {net prefix netmap} {
@@ -358,8 +366,8 @@ proc map_net {net prefix netmap} {
     return "$prefix.$net"
 }
 
-proc flatten {elements prefix netmap depth in_macro in_cell} {
-    global subcircuits devices low_voltage_devices macro_cells cell
+proc flatten {elements prefix netmap depth in_macro in_cell in_controller} {
+    global subcircuits devices low_voltage_devices macro_cells cell controller
     if {$depth > 64} {
         fail "subcircuits nest deeper than 64 levels at $prefix"
     }
@@ -370,6 +378,7 @@ proc flatten {elements prefix netmap depth in_macro in_cell} {
     } else {
         set group outside
     }
+    set analog [expr {$in_macro && !$in_controller}]
     foreach element $elements {
         lassign $element kind name nodes master where
         set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
@@ -382,7 +391,7 @@ proc flatten {elements prefix netmap depth in_macro in_cell} {
             if {[llength $nets] != 4} {
                 fail "$where: $path needs four terminals (d g s b), has [llength $nets]"
             }
-            lappend devices [list $path [dict get $low_voltage_devices $master] {*}$nets $group]
+            lappend devices [list $path [dict get $low_voltage_devices $master] {*}$nets $group $analog]
             continue
         }
         if {$kind eq "m" || [string match sky130_fd_pr__* $master]} {
@@ -400,17 +409,24 @@ proc flatten {elements prefix netmap depth in_macro in_cell} {
             dict set inner $port $net
         }
         flatten [dict get $subcircuits $master body] $path $inner [expr {$depth + 1}] \
-            [expr {$in_macro || $master in $macro_cells}] [expr {$in_cell || $master eq $cell}]
+            [expr {$in_macro || $master in $macro_cells}] [expr {$in_cell || $master eq $cell}] \
+            [expr {$in_controller || $master eq $controller}]
     }
 }
 
-flatten $top_elements "" [dict create] 0 0 0
+flatten $top_elements "" [dict create] 0 0 0 0
 set scope_name [expr {$cell eq "" ? "the macro" : "cell $cell"}]
 set group_of [dict create]
-set counts [dict create scope 0 outside 0 bench 0]
+set analog_devices [dict create]
+set counts [dict create scope 0 outside 0 bench 0 analog 0]
 foreach device $devices {
-    dict set group_of [lindex $device 0] [lindex $device 6]
+    set path [lindex $device 0]
+    dict set group_of $path [lindex $device 6]
     dict incr counts [lindex $device 6]
+    if {[lindex $device 7]} {
+        dict set analog_devices $path 1
+        dict incr counts analog
+    }
 }
 if {[dict get $counts scope] == 0} {
     if {$cell ne ""} {
@@ -419,12 +435,27 @@ if {[dict get $counts scope] == 0} {
     fail "no 1.8 V device of the macro in $deck"
 }
 
+# Without -cell the macro's figure comes with that of the analog top alone.
+set with_analog [expr {$cell eq ""}]
+if {$with_analog && [dict get $counts analog] == 0} {
+    fail "no 1.8 V device of the macro outside $controller in $deck"
+}
+
 # RAW FILE HEADER
 
 set raw_path [file join $run_dir stress.raw]
 if {![file exists $raw_path]} {
     fail "missing $raw_path"
 }
+
+# A netlist that the run includes from the project, such as the routed controller, is read
+# again here, so it must not have been rebuilt since the deck was written.
+foreach path [lsort -unique $project_netlists] {
+    if {[file mtime $path] > [file mtime $deck]} {
+        fail "$path changed after the run's deck $deck was written"
+    }
+}
+
 set channel [open $raw_path rb]
 set header ""
 set marker -1
@@ -620,9 +651,12 @@ foreach entry $device_pairs {
     }
 }
 
-set ranking [dict create scope {} outside {} bench {}]
+set ranking [dict create scope {} outside {} bench {} analog {}]
 dict for {path worst} $worst_of_device {
     dict lappend ranking [dict get $group_of $path] [list $path {*}$worst]
+    if {[dict exists $analog_devices $path]} {
+        dict lappend ranking analog [list $path {*}$worst]
+    }
 }
 dict for {group entries} $ranking {
     set entries [lsort -index 0 $entries]
@@ -630,6 +664,9 @@ dict for {group entries} $ranking {
 }
 if {[llength [dict get $ranking scope]] == 0} {
     fail "every terminal pair of every 1.8 V device of $scope_name is shorted"
+}
+if {$with_analog && [llength [dict get $ranking analog]] == 0} {
+    fail "every terminal pair of every 1.8 V device of the macro outside $controller is shorted"
 }
 
 proc describe {entry} {
@@ -640,6 +677,11 @@ proc describe {entry} {
 set scope_ranking [dict get $ranking scope]
 puts [format "stress_v = %.5g" [lindex $scope_ranking 0 2]]
 puts "stress worst: [describe [lindex $scope_ranking 0]]"
+if {$with_analog} {
+    set analog_worst [lindex [dict get $ranking analog] 0]
+    puts [format "analog_stress_v = %.5g" [lindex $analog_worst 2]]
+    puts "stress analog worst: [describe $analog_worst]"
+}
 set rank 1
 foreach entry [lrange $scope_ranking 1 4] {
     incr rank
@@ -678,4 +720,5 @@ if {[llength $bench_ranking] > 0} {
 }
 puts "stress measured [dict get $counts scope] 1.8 V devices of $scope_name,\
 [dict get $counts outside] more of the macro and [dict get $counts bench] of the bench\
-through [dict size $measures] node differences"
+through [dict size $measures] node differences,\
+[dict get $counts analog] of the macro's devices outside $controller"

@@ -16,7 +16,7 @@ set table_path [lindex $argv 0]
 # exit status and a folder with the run itself.
 set results [dict create]
 set benches {}
-set corners {}
+set corners [dict create]
 set failures {}
 set notes {}
 foreach stem [lrange $argv 1 end] {
@@ -24,8 +24,8 @@ foreach stem [lrange $argv 1 end] {
     if {$bench ni $benches} {
         lappend benches $bench
     }
-    if {$corner ni $corners} {
-        lappend corners $corner
+    if {![dict exists $corners $bench] || $corner ni [dict get $corners $bench]} {
+        dict lappend corners $bench $corner
     }
     set status ""
     if {[file exists $stem.status]} {
@@ -36,12 +36,15 @@ foreach stem [lrange $argv 1 end] {
         set output [read_file $stem.txt]
     }
 
+    # A run at a load prints its settings after the corner, and its folder is CORNER_NAME_VALUE
     set figures {}
     set message "no result line"
+    set run_name $corner
     foreach line [split $output "\n"] {
-        if {![regexp "^$bench $corner: (.*)\$" $line -> rest]} {
+        if {![regexp "^$bench ${corner}((?: \\w+=\\S+)*): (.*)\$" $line -> settings rest]} {
             continue
         }
+        set run_name [join [concat $corner [string map {= _} $settings]] _]
         set message [string trim $rest]
         foreach item [split $rest ","] {
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
@@ -57,10 +60,10 @@ foreach stem [lrange $argv 1 end] {
     }
     dict set results $bench $corner $figures
 
-    set post [file join $stem spec $bench $corner post.log]
+    set post [file join $stem spec $bench $run_name post.log]
     if {[file exists $post]} {
         foreach line [split [read_file $post] "\n"] {
-            if {[string match "stress worst:*" $line]} {
+            if {[string match "stress worst:*" $line] || [string match "stress analog worst:*" $line]} {
                 lappend notes "$bench at $corner, $line"
             }
         }
@@ -69,14 +72,16 @@ foreach stem [lrange $argv 1 end] {
 
 # TABLE
 set channel [open $table_path w]
-puts $channel "# Block benches at the crossings\n"
-puts $channel "Figures as printed by `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER`.\n"
+puts $channel "# Benches at the crossings\n"
+puts $channel "Figures as printed by `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER`,\
+with `--at iload=1e-4` for the start-up bench.\n"
 foreach bench $benches {
+    set bench_corners [dict get $corners $bench]
     puts $channel "## $bench\n"
-    puts $channel "| Figure | [join $corners { | }] |"
-    puts $channel "|---[string repeat {|---} [llength $corners]]|"
+    puts $channel "| Figure | [join $bench_corners { | }] |"
+    puts $channel "|---[string repeat {|---} [llength $bench_corners]]|"
     set names {}
-    foreach corner $corners {
+    foreach corner $bench_corners {
         if {[dict exists $results $bench $corner]} {
             foreach name [dict keys [dict get $results $bench $corner]] {
                 if {$name ni $names} {
@@ -87,7 +92,7 @@ foreach bench $benches {
     }
     foreach name $names {
         set row [list $name]
-        foreach corner $corners {
+        foreach corner $bench_corners {
             if {[dict exists $results $bench $corner $name]} {
                 lappend row [dict get $results $bench $corner $name]
             } elseif {[dict exists $failures $bench $corner]} {
@@ -99,7 +104,7 @@ foreach bench $benches {
         puts $channel "| [join $row { | }] |"
     }
     if {[llength $names] == 0} {
-        puts $channel "| (no figures) | [join [lrepeat [llength $corners] failed] { | }] |"
+        puts $channel "| (no figures) | [join [lrepeat [llength $bench_corners] failed] { | }] |"
     }
     puts $channel ""
 }

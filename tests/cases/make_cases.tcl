@@ -353,3 +353,113 @@ xtop d2 g s s sky130_fd_pr__pfet_01v8 w=1 l=0.15
 vmd md 0 pwl(0 0 1n 0 2n 2.1 3n 0)
 vmd2 md2 0 pwl(0 0 4n 0 5n 1.5 6n 0)
 xdut md 0 0 md2 nesvolt"]
+
+# CONTROLLER BESIDE THE MACRO
+# As in the off bench, the controller ctrl is placed by the deck beside the macro top. Its
+# worst is the flat pfet xctrl.x0 gate-source at 7 ns. The analog top's worst is
+# xdut.xcore.xm1 gate-drain at 2 ns, then xdut.xtop gate-drain 1.5 V at 5 ns, and the
+# bench's own xdriver, gate-drain 2.6 V at 4 ns, is above both.
+proc controller_case {name analog_peak controller_peak} {
+    global here generated cells standins
+    write_file [file join $here $name run.sp] [stress_deck "* stress $name case, $generated" "
+.subckt nesvolt d g s b d2
+xcore d g s blk_a
+xtop d2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends nesvolt
+vmd md 0 pwl(0 0 1n 0 2n $analog_peak 3n 0)
+vmd2 md2 0 pwl(0 0 4n 0 5n 1.5 6n 0)
+xdut md 0 0 0 md2 nesvolt
+vcp cp 0 pwl(0 0 6n 0 7n $controller_peak 8n 0)
+xctrl cp 0 0 0 ctrl
+vdd dd 0 pwl(0 0 3n 0 4n 2.6 5n 0)
+xdriver dd 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    write_file [file join $here $name cells.spice] "$cells
+* flat controller, as extracted
+.subckt ctrl VDD VSS A Y
+X0 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt ad=0.1092 pd=1.36 as=0.07035 ps=0.755 w=0.42 l=0.15
+X1 Y A VSS VSS sky130_fd_pr__special_nfet_01v8 ad=0.1401 pd=1.1 as=0.0594 ps=0.69 w=0.36 l=0.15
+.ends
+"
+    write_file [file join $here $name standins.spice] $standins
+}
+
+# The controller above the analog top, and the reverse.
+controller_case stress_controller_high 1.9 2.3
+controller_case stress_controller_low 2.1 1.7
+
+# LOSSES CASE
+
+# Sum of piecewise-linear signals, with a vertex wherever any of them has one.
+proc add_signals {args} {
+    set times {}
+    foreach vertices $args {
+        foreach vertex $vertices {
+            lappend times [lindex $vertex 0]
+        }
+    }
+    set result {}
+    foreach time [lsort -real -unique $times] {
+        set sum 0.0
+        foreach vertices $args {
+            set sum [expr {$sum + [value_at $vertices $time]}]
+        }
+        lappend result [list $time $sum]
+    }
+    return $result
+}
+
+# One trapezoid in every pumped cycle, given by {offset value} corners from the cycle start.
+proc pulses {pumped corners} {
+    set vertices {{0 0.0}}
+    foreach k $pumped {
+        set start [cycle_start $k]
+        foreach corner $corners {
+            lassign $corner offset value
+            lappend vertices [list [expr {$start + $offset}] $value]
+        }
+    }
+    return $vertices
+}
+
+proc scaled {vertices factor} {
+    return [lmap vertex $vertices {list [lindex $vertex 0] [expr {[lindex $vertex 1] * $factor}]}]
+}
+
+# The start-up case's timing, so the window runs from cycle 59 to cycle 83 (480 ns) and
+# holds six pumped cycles. Every final PMOS rises from 2 ns to 3 ns of a pumped cycle and
+# falls from 5 ns to 6 ns, sourcing 2.4, 2.0, 1.6 and 1.2 mA (charges of 7.2, 6.0, 4.8
+# and 3.6 pC, 270 uA over the window). Its NMOS:
+#   stage 1 driver 1, 1.2 mA falling as the PMOS rises, overlap 0.4 pC;
+#   stage 1 driver 2, 4.0 mA falling as the PMOS rises, overlap 2/3 pC;
+#   stage 2 driver 1, -0.3 mA through the whole PMOS pulse, overlap 1.14375 pC;
+#   stage 2 driver 2, 1.5 mA past the PMOS rise and falling from 3 ns to 3.5 ns, overlap 0.96 pC.
+# The PG pull-ups source 0.4, 0.3, 0.2 and 0.1 mA for 1.5 ns (18.75 uA), and clkgen's
+# ammeter adds a 50 uA floor to the final PMOS and the pull-ups.
+set pumped [concat [range 3 52] {59 60 67 68 75 76 83 84}]
+set pmos_corners {{2 0.0} {3 1} {5 1} {6 0.0}}
+set losses_signals [dict remove $startup_signals i(vsup)]
+set clkgen [list {0 50e-6}]
+foreach driver {11 12 21 22} peak {2.4e-3 2.0e-3 1.6e-3 1.2e-3} pullup {0.4e-3 0.3e-3 0.2e-3 0.1e-3} nmos {
+    {{1 0.0} {1.5 1.2e-3} {2 1.2e-3} {3 0.0}}
+    {{1 0.0} {1.5 4.0e-3} {2 4.0e-3} {3 0.0}}
+    {{0.5 0.0} {1 -0.3e-3} {6 -0.3e-3} {6.5 0.0}}
+    {{1 0.0} {1.5 1.5e-3} {3 1.5e-3} {3.5 0.0}}
+} {
+    set source [pulses $pumped [scaled $pmos_corners $peak]]
+    set lift [pulses $pumped [list {11 0.0} [list 11.5 $pullup] [list 12.5 $pullup] {13 0.0}]]
+    dict set losses_signals pmos_$driver $source
+    dict set losses_signals nmos_$driver [pulses $pumped $nmos]
+    dict set losses_signals pullup_$driver $lift
+    set clkgen [add_signals $clkgen $source $lift]
+}
+set others {{pump_core 111e-6} {divider 1.5e-6} {comparator 13.7e-6} {testload 0.8e-6} {ctrl 34.5e-6}}
+dict set losses_signals clkgen $clkgen
+set total $clkgen
+foreach block $others {
+    lassign $block name current
+    dict set losses_signals $name [list [list 0 $current]]
+    set total [add_signals $total [list [list 0 $current]]]
+}
+dict set losses_signals i(vsup) [scaled $total -1]
+dict set losses_signals divider_in {{0 6e-6}}
+write_wave [file join $here losses wave.txt] [expr {[cycle_start 86] + 10}] $losses_signals
