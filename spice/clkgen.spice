@@ -5,8 +5,10 @@
 * Gate capacitor on a node that would otherwise be left light and floating, so
 * the gate and channel charge of its neighbours cannot kick it past a rail. It sits
 * in inversion near VDD and in accumulation below VSS, where it is needed.
-.subckt clkgen_damper N VSS
-XC VSS N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ about 9 fF
+* Each one costs switching charge, so nodes that switch every pumped cycle take
+* half the length (about 5 fF) where that holds them within the rails.
+.subckt clkgen_damper N VSS l=1
+XC VSS N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l={l} ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ about 9 fF at l = 1
 .ends clkgen_damper
 
 .subckt clkgen_inverter A Y VDD VSS wn=0.42 wp=0.42 nlen=0.15 plen=0.2
@@ -15,44 +17,44 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={plen} ad={0.29*wp} as={0.29*wp}
 .ends clkgen_inverter
 
 * A sits at the output end of the stack, so it takes the later input.
-.subckt clkgen_nand A B Y VDD VSS wn=0.42 wp=0.42
+.subckt clkgen_nand A B Y VDD VSS wn=0.42 wp=0.42 damp=1
 XNA Y A STACK VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XNB STACK B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
-Xdamp STACK VSS clkgen_damper
+Xdamp STACK VSS clkgen_damper l={damp}
 .ends clkgen_nand
 
-.subckt clkgen_nor A B Y VDD VSS wn=0.42 wp=0.84
+.subckt clkgen_nor A B Y VDD VSS wn=0.42 wp=0.84 damp=1
 XPB STACK B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
 XPA Y A STACK VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
-Xdamp STACK VSS clkgen_damper
+Xdamp STACK VSS clkgen_damper l={damp}
 .ends clkgen_nor
 
 * Y = not (A1 and A2 or B)
-.subckt clkgen_aoi A1 A2 B Y VDD VSS wn=0.42 wp=0.84
+.subckt clkgen_aoi A1 A2 B Y VDD VSS wn=0.42 wp=0.84 damp=1
 XNA1 Y A1 STACK VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XNA2 STACK A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XPA1 PULL A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
 XPA2 PULL A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
 XPB Y B PULL VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
-Xdamp_n STACK VSS clkgen_damper
-Xdamp_p PULL VSS clkgen_damper
+Xdamp_n STACK VSS clkgen_damper l={damp}
+Xdamp_p PULL VSS clkgen_damper l={damp}
 .ends clkgen_aoi
 
 * Y = not ((A1 or A2) and B)
-.subckt clkgen_oai A1 A2 B Y VDD VSS wn=0.42 wp=0.84
+.subckt clkgen_oai A1 A2 B Y VDD VSS wn=0.42 wp=0.84 damp=1
 XNB Y B STACK VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XNA1 STACK A1 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XNA2 STACK A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1   $ sized by the instance
 XPA2 PULL A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
 XPA1 Y A1 PULL VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1   $ sized by the instance
-Xdamp_n STACK VSS clkgen_damper
-Xdamp_p PULL VSS clkgen_damper
+Xdamp_n STACK VSS clkgen_damper l={damp}
+Xdamp_p PULL VSS clkgen_damper l={damp}
 .ends clkgen_oai
 
 * Latch, transparent while C is high and CN low. The keeper is always on and
@@ -70,61 +72,63 @@ XPK X XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps
 * The final PMOS gate PG is pulled down by a mirrored current and held back by
 * the Miller capacitor, so the plate rises at about I/C whatever its load, light
 * while the flying node floats and heavy once its PMOS conducts. MFAST bypasses
-* the mirror while PG is above the sense threshold, which lies near the final
-* PMOS threshold. The final NMOS lets the plate go only once PG has reached that
-* threshold, else PG would pull the plate below ground through the Miller
-* capacitor, and RELEASED then holds it off until the rise request ends, because
-* the Miller capacitor lifts PG back over the threshold as the plate starts to
-* move. On a fall the final NMOS turns on at once and holds the plate while PG is
-* pulled up, else the same capacitor would lift the plate above VDD. The light
-* nodes of the sense chain carry gate capacitors, because PG moves by a volt in a
-* few hundred ps and couples into them through every gate that it drives.
-.subckt clkgen_plate_driver OTHER_LOW REQUEST AUX_HIGH_N BIAS PLATE VDD VSS
-Xcommand OTHER_LOW REQUEST AUX_HIGH_N HOLD VDD VSS clkgen_aoi   $ minimum
+* the mirror until PG reaches the sense threshold, which lies near the final
+* PMOS threshold.
+* The final PMOS and NMOS never conduct together. On a rise the final NMOS holds
+* the plate while PG falls towards the threshold, else the Miller capacitor would
+* pull a plate of about 0.4 pF below ground, and it lets go on an early sense just
+* before the final PMOS conducts. On a fall PG is pulled up at once, while a
+* keeper holds the plate at VDD against the Miller capacitor, the window closes
+* once PG is up (PG_UP), and the final NMOS takes the plate down only once the
+* auxiliary plate is back high.
+.subckt clkgen_plate_driver OTHER_LOW REQUEST AUX_HIGH_N BIAS PLATE PG_UP VDD VSS
+Xcommand OTHER_LOW REQUEST HOLD VDD VSS clkgen_nand wn=1 wp=1   $ drives the RISE inverter, the sense clear and PULL
 Xrise HOLD RISE VDD VSS clkgen_inverter wn=1 wp=2   $ about 30 fF of switch and gate inputs
-XMPU PG RISE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1   $ lifts PG and the Miller capacitor in about 0.2 ns
-XMSINK PG BIAS SINK VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58 nf=1   $ fifteen times the reference, about 80 uA
-XMFAST PG PG_HIGH SINK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ bypass while PG is above the sense threshold, about 1 ns from VDD at slow
+XMPU PG RISE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1   $ lifts PG and the Miller capacitor in about 0.3 ns
+XMSINK PG BIAS SINK VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1   $ twenty times the reference, about 35 uA
+XMFAST PG PG_HIGH SINK VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1   $ bypass while PG is above the sense threshold, weak enough that the sense stops it near the threshold
 XMPD SINK RISE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ switch, carries MFAST
-XCM PG PLATE sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3   $ 80 fF, about 0.6 V/ns at 80 uA, small because its charge is drawn on every fall
+XCM PG PLATE sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ 30 fF and the final PMOS overlap, about 0.7 V/ns at 35 uA, small because its charge is drawn on every fall
 * The sense is cleared while the rise request is off and set by its PMOS once PG
 * has reached a PMOS threshold below VDD, so no NMOS gate on PG couples its fall
-* into the sense output.
-XSENSE_P PG_SENSE PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ sets the sense in about 0.1 ns once it conducts
+* into the sense output. It then holds until the request ends, although the
+* Miller capacitor lifts PG back over the threshold as the plate starts to move.
+XSENSE_P PG_SENSE PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1   $ sets the sense in about 0.1 ns once it conducts
 XSENSE_N PG_SENSE HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clears the sense as the fall starts
-Xrestore PG_SENSE PG_HIGH VDD VSS clkgen_inverter wn=1 wp=2   $ holds the MFAST gate against its channel, the only load of the sense
-Xdamp_sense PG_SENSE VSS clkgen_damper
-Xlow PG_HIGH PG_LOW VDD VSS clkgen_inverter   $ minimum
+Xrestore PG_SENSE PG_HIGH VDD VSS clkgen_inverter wn=1 wp=2   $ holds the MFAST gate against its channel
+Xdamp_sense PG_SENSE VSS clkgen_damper l=0.5
 Xdamp_high PG_HIGH VSS clkgen_damper
 Xdamp_high2 PG_HIGH VSS clkgen_damper
-Xdamp_low PG_LOW VSS clkgen_damper
-* PULL = not ((PG_LOW or RELEASED) and RISE), written out so that both stack
-* nodes have weak keepers. They draw current only for the short time between the
-* rise request and the release.
-XPULL_NR PULL RISE PULL_N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ final NMOS gate in about 0.15 ns
-XPULL_NL PULL_N PG_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ as XPULL_NR
-XPULL_NH PULL_N RELEASED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ as XPULL_NR
-XPULL_KN PULL_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak keeper, holds the stack node at VSS while it floats
-XPULL_PH PULL_P RELEASED VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ final NMOS gate in about 0.15 ns
-XPULL_PL PULL PG_LOW PULL_P VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ as XPULL_PH
-XPULL_PR PULL RISE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ turns the final NMOS on at once on a fall
-XPULL_KP PULL_P VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ weak keeper, holds the stack node at VDD while it floats
-Xreleased PULL RELEASED VDD VSS clkgen_inverter wn=0.65 wp=1.3   $ latch feedback into the PULL gate
-XMP PLATE PG VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.2 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1   $ 3 mA into the heavy part of the rise at slow
-XMN PLATE PULL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ about 1 ns fall, and holds the plate as PG is pulled down
+* The early sense is the same on a low-threshold device, so the final NMOS lets
+* go while PG is still about 0.15 V above the final PMOS threshold.
+XEARLY_P PG_EARLY PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1   $ trips about 0.15 V before XSENSE_P
+XEARLY_N PG_EARLY HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clears the early sense as the fall starts
+Xdamp_early PG_EARLY VSS clkgen_damper l=0.5
+* The keeper lets go as the final NMOS turns on, and the two overlap for a few
+* tens of ps through the keeper's 3 um only.
+Xkeep_n HOLD AUX_HIGH_N KEEP_N VDD VSS clkgen_nand wn=1 wp=2 damp=0.5   $ keeper gate in about 50 ps
+XMK PLATE KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1   $ about 300 ohm against 0.25 mA of Miller current, small so the plate edges hardly reach KEEP_N
+* PULL = not (PG_EARLY or HOLD and AUX_HIGH_N)
+Xpull AUX_HIGH_N HOLD PG_EARLY PULL VDD VSS clkgen_aoi wn=1 wp=2 damp=2   $ final NMOS gate in about 0.1 ns, 18 fF on its stack node, which floats while HOLD falls
+* PG up, for the window, which closes only once the final PMOS is off. Long
+* channels keep the crowbar small while PG rests near mid-rail during the slew.
+Xup_n PG PG_UP_N VDD VSS clkgen_inverter wn=0.42 wp=0.42 nlen=0.5 plen=0.5   $ trips near mid-rail
+Xup PG_UP_N PG_UP VDD VSS clkgen_inverter   $ minimum
+Xdamp_up_n PG_UP_N VSS clkgen_damper l=0.5
+XMP PLATE PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ the heavy part of the rise at slow; 50 um cost gate charge and moved no more charge
+XMN PLATE PULL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1   $ about 1 ns fall
 Cwire_pg PG VSS 5f
 Xdamp_pull PULL VSS clkgen_damper
-Xdamp_pull_p PULL_P VSS clkgen_damper
-Xdamp_released RELEASED VSS clkgen_damper
 .ends clkgen_plate_driver
 
 * AUXILIARY PLATE DRIVER
-* The plate is low (its PMOS window open) while its half of the pump clock lasts
-* and the main plate is above its middle sense. A skipped half never lifts the
-* main plate, so the clock alone stands for the request.
-.subckt clkgen_aux_driver HALF_N MIDDLE_N AUX VDD VSS
-Xopen MIDDLE_N HALF_N OPEN VDD VSS clkgen_nor wn=0.6 wp=1.5   $ drives the final inverter in about 0.1 ns
-Xdrive OPEN AUX VDD VSS clkgen_inverter wn=2 wp=4   $ 0.3 to 0.5 ns on about 0.2 pF
+* The plate is low (its PMOS window open) while the main plate is above its
+* middle sense and either its half of the pump clock lasts or the final PMOS gate
+* is not yet up. A skipped half never lifts the main plate, so the clock alone
+* stands for the request.
+.subckt clkgen_aux_driver HALF_N MIDDLE_N PG_UP AUX VDD VSS
+Xopen PG_UP HALF_N MIDDLE_N OPEN VDD VSS clkgen_aoi wn=0.6 wp=1.5   $ drives the final inverter in about 0.1 ns
+Xdrive OPEN AUX VDD VSS clkgen_inverter wn=1.6 wp=3.2   $ 0.4 to 0.6 ns on about 0.2 pF
 .ends clkgen_aux_driver
 
 * FOUR PHASES OF ONE STAGE
@@ -140,18 +144,18 @@ Xmiddle2 CK2 MIDDLE2_N VDD VSS clkgen_inverter wn={middle_wn} wp={middle_wp}   $
 Xhigha CKA HIGHA_N VDD VSS clkgen_inverter wn=0.42 nlen=1 wp=1   $ trips near 1.2 V, weak pull-down delays the main fall
 Xhighb CKB HIGHB_N VDD VSS clkgen_inverter wn=0.42 nlen=1 wp=1   $ as Xhigha
 
-Xdrive1 LOW2 REQA HIGHA_N BIAS CK1 VDD VSS clkgen_plate_driver
-Xdrive2 LOW1 REQB HIGHB_N BIAS CK2 VDD VSS clkgen_plate_driver
-Xdrivea HIGH_HALF_N MIDDLE1_N CKA VDD VSS clkgen_aux_driver
-Xdriveb LOW_HALF_N MIDDLE2_N CKB VDD VSS clkgen_aux_driver
-Xdamp_low1 LOW1 VSS clkgen_damper
-Xdamp_low2 LOW2 VSS clkgen_damper
-Xdamp_middle1 MIDDLE1_N VSS clkgen_damper
-Xdamp_middle2 MIDDLE2_N VSS clkgen_damper
-Xdamp_higha HIGHA_N VSS clkgen_damper
-Xdamp_highb HIGHB_N VSS clkgen_damper
-Xdamp_higha2 HIGHA_N VSS clkgen_damper
-Xdamp_highb2 HIGHB_N VSS clkgen_damper
+Xdrive1 LOW2 REQA HIGHA_N BIAS CK1 UP1 VDD VSS clkgen_plate_driver
+Xdrive2 LOW1 REQB HIGHB_N BIAS CK2 UP2 VDD VSS clkgen_plate_driver
+Xdrivea HIGH_HALF_N MIDDLE1_N UP1 CKA VDD VSS clkgen_aux_driver
+Xdriveb LOW_HALF_N MIDDLE2_N UP2 CKB VDD VSS clkgen_aux_driver
+Xdamp_low1 LOW1 VSS clkgen_damper l=0.5
+Xdamp_low2 LOW2 VSS clkgen_damper l=0.5
+Xdamp_middle1 MIDDLE1_N VSS clkgen_damper l=0.5
+Xdamp_middle2 MIDDLE2_N VSS clkgen_damper l=0.5
+Xdamp_higha HIGHA_N VSS clkgen_damper l=0.5
+Xdamp_highb HIGHB_N VSS clkgen_damper l=0.5
+Xdamp_higha2 HIGHA_N VSS clkgen_damper l=0.5
+Xdamp_highb2 HIGHB_N VSS clkgen_damper l=0.5
 .ends clkgen_phases
 
 .subckt clkgen VDD VSS CLK EN TEST PUMP_EN RUN CKCMP ENABLE HELD CLKCTRL RELV RELV_N RELS RELS_N REL1 REL1_N CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2
@@ -197,7 +201,8 @@ Xpark_n park parked VDD VSS clkgen_inverter nlen=1 plen=1   $ long channels agai
 Xpark_done parked joinable VDD VSS clkgen_inverter   $ minimum
 
 * OUT1 is released with the other stage holds and not while stage 1 is parked.
-Xrel1_n RELV_N joinable RELS REL1_N VDD VSS clkgen_oai   $ minimum
+Xrel1_n RELV_N joinable RELS REL1_N VDD VSS clkgen_oai wn=1 wp=2   $ holds REL1_N against the release routes beside it in the core
+Xdamp_rel1_n REL1_N VSS clkgen_damper
 Xrel1 REL1_N REL1 VDD VSS clkgen_inverter wn=1 wp=2   $ holds a level shifter gate against its drain swing
 Xdamp_rel1 REL1 VSS clkgen_damper
 
@@ -207,11 +212,14 @@ Xdamp_rel1 REL1 VSS clkgen_damper
 * and the first pumped cycle a full period after the release.
 Xenable_latch ENABLE started started_n clock_n CLK VDD VSS clkgen_latch
 Xdamp_started started VSS clkgen_damper
+Xdamp_started2 started VSS clkgen_damper
 Xdamp_started_n started_n VSS clkgen_damper
 XNCLEAR_START started RELV_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ overrides the keeper
 Xpump_clock clock_n started_n pump_clock VDD VSS clkgen_nor wn=0.65 wp=1.3   $ six latch and gate inputs
 Xpump_clock_n pump_clock pump_clock_n VDD VSS clkgen_inverter wn=0.65 wp=1.3   $ six latch and gate inputs
 Xarm_latch started_n armed_n armed pump_clock pump_clock_n VDD VSS clkgen_latch
+Xdamp_armed armed VSS clkgen_damper
+Xdamp_armed_n armed_n VSS clkgen_damper
 XPCLEAR_ARM armed_n ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ overrides the keeper
 Xckcmp clock_n armed CKCMP VDD VSS clkgen_nand wn=1 wp=1   $ the comparator's clock inverter and 10 fF of wire
 
@@ -240,8 +248,8 @@ Xdamp_pump2 pump2 VSS clkgen_damper
 * the low halves of an armed pump clock, so it stands for side B.
 * One reference sets the plate slew of all four drivers. It is off while disabled.
 XPBIAS bias_top RELV_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ switch only
-XRBIAS bias_top slew_bias VSS sky130_fd_pr__res_high_po_0p35 l=200   $ about 200 kohm, 5.5 uA
-XNBIAS slew_bias slew_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1   $ a fifteenth of each mirror output
+XRBIAS bias_top slew_bias VSS sky130_fd_pr__res_high_po_0p35 l=600   $ about 600 kohm, 1.8 uA
+XNBIAS slew_bias slew_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1   $ a twentieth of each mirror output
 * Stage 1's flying node passes OUT1 earlier in its rise than stage 2's passes VBIAS,
 * so its window sense trips lower.
 Xstage1 reqa1 reqb1 pump_clock_n CKCMP slew_bias CK1_1 CK2_1 CKA_1 CKB_1 VDD VSS clkgen_phases middle_wn=1 middle_wp=0.42
