@@ -81,7 +81,7 @@ XPK X XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps
 * keeper holds the plate at VDD against the Miller capacitor, the window closes
 * once PG is up (PG_UP), and the final NMOS takes the plate down only once the
 * auxiliary plate is back high.
-.subckt clkgen_plate_driver OTHER_LOW REQUEST AUX_HIGH_N BIAS PLATE PG_UP VDD VSS
+.subckt clkgen_plate_driver OTHER_LOW REQUEST AUX_HIGH_N BIAS OFF PLATE PG_UP VDD VSS
 Xcommand OTHER_LOW REQUEST HOLD VDD VSS clkgen_nand wn=1 wp=1   $ drives the RISE inverter, the sense clear and PULL
 Xrise HOLD RISE VDD VSS clkgen_inverter wn=1 wp=2   $ about 30 fF of switch and gate inputs
 XMPU PG RISE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1   $ lifts PG and the Miller capacitor in about 0.3 ns
@@ -100,8 +100,12 @@ Xdamp_sense PG_SENSE VSS clkgen_damper l=0.5
 Xdamp_high PG_HIGH VSS clkgen_damper
 Xdamp_high2 PG_HIGH VSS clkgen_damper
 * The early sense is the same on a low-threshold device, so the final NMOS lets
-* go while PG is still about 0.15 V above the final PMOS threshold.
-XEARLY_P PG_EARLY PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1   $ trips about 0.15 V before XSENSE_P
+* go while PG is still about 0.15 V above the final PMOS threshold. The device leaks
+* about 1 uA at fast and 105 C into its clear, so its source is switched off while
+* the macro is disabled (OFF is RELV_N).
+XEARLY_S EARLY_TOP OFF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ switch only
+Xdamp_early_top EARLY_TOP VSS clkgen_damper l=0.5
+XEARLY_P PG_EARLY PG EARLY_TOP VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1   $ trips about 0.15 V before XSENSE_P
 XEARLY_N PG_EARLY HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ clears the early sense as the fall starts
 Xdamp_early PG_EARLY VSS clkgen_damper l=0.5
 * The keeper lets go as the final NMOS turns on, and the two overlap for a few
@@ -136,7 +140,7 @@ Xdrive OPEN AUX VDD VSS clkgen_inverter wn=1.6 wp=3.2   $ 0.4 to 0.6 ns on about
 * other has fallen, its window opens half way up the rise, and it falls once its
 * auxiliary plate is back high. The weak side of each sense is slow, which delays
 * every step in its safe direction.
-.subckt clkgen_phases REQA REQB HIGH_HALF_N LOW_HALF_N BIAS CK1 CK2 CKA CKB VDD VSS middle_wn=0.42 middle_wp=1
+.subckt clkgen_phases REQA REQB HIGH_HALF_N LOW_HALF_N BIAS OFF CK1 CK2 CKA CKB VDD VSS middle_wn=0.42 middle_wp=1
 Xlow1 CK1 LOW1 VDD VSS clkgen_inverter wn=1 wp=0.42 plen=0.7   $ trips near 0.5 V, weak pull-up sets the guard at fast
 Xlow2 CK2 LOW2 VDD VSS clkgen_inverter wn=1 wp=0.42 plen=0.7   $ as Xlow1
 Xmiddle1 CK1 MIDDLE1_N VDD VSS clkgen_inverter wn={middle_wn} wp={middle_wp}   $ set by the instance
@@ -144,8 +148,8 @@ Xmiddle2 CK2 MIDDLE2_N VDD VSS clkgen_inverter wn={middle_wn} wp={middle_wp}   $
 Xhigha CKA HIGHA_N VDD VSS clkgen_inverter wn=0.42 nlen=1 wp=1   $ trips near 1.2 V, weak pull-down delays the main fall
 Xhighb CKB HIGHB_N VDD VSS clkgen_inverter wn=0.42 nlen=1 wp=1   $ as Xhigha
 
-Xdrive1 LOW2 REQA HIGHA_N BIAS CK1 UP1 VDD VSS clkgen_plate_driver
-Xdrive2 LOW1 REQB HIGHB_N BIAS CK2 UP2 VDD VSS clkgen_plate_driver
+Xdrive1 LOW2 REQA HIGHA_N BIAS OFF CK1 UP1 VDD VSS clkgen_plate_driver
+Xdrive2 LOW1 REQB HIGHB_N BIAS OFF CK2 UP2 VDD VSS clkgen_plate_driver
 Xdrivea HIGH_HALF_N MIDDLE1_N UP1 CKA VDD VSS clkgen_aux_driver
 Xdriveb LOW_HALF_N MIDDLE2_N UP2 CKB VDD VSS clkgen_aux_driver
 Xdamp_low1 LOW1 VSS clkgen_damper l=0.5
@@ -252,7 +256,7 @@ XRBIAS bias_top slew_bias VSS sky130_fd_pr__res_high_po_0p35 l=600   $ about 600
 XNBIAS slew_bias slew_bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1   $ a twentieth of each mirror output
 * Stage 1's flying node passes OUT1 earlier in its rise than stage 2's passes VBIAS,
 * so its window sense trips lower.
-Xstage1 reqa1 reqb1 pump_clock_n CKCMP slew_bias CK1_1 CK2_1 CKA_1 CKB_1 VDD VSS clkgen_phases middle_wn=1 middle_wp=0.42
-Xstage2 reqa2 reqb2 pump_clock_n CKCMP slew_bias CK1_2 CK2_2 CKA_2 CKB_2 VDD VSS clkgen_phases
+Xstage1 reqa1 reqb1 pump_clock_n CKCMP slew_bias RELV_N CK1_1 CK2_1 CKA_1 CKB_1 VDD VSS clkgen_phases middle_wn=1 middle_wp=0.42
+Xstage2 reqa2 reqb2 pump_clock_n CKCMP slew_bias RELV_N CK1_2 CK2_2 CKA_2 CKB_2 VDD VSS clkgen_phases
 
 .ends clkgen
