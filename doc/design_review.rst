@@ -7,7 +7,9 @@ design and the run that covers it. "Sign-off run" is the ``signoff run
 signoff/nesvolt.toml`` made by ``make -j 4 test`` on the design of commit 563fcec, on
 the extracted pump core and the extracted ctrl (tt, slow and fast, 5 mismatch samples
 for the regulation bench). Where a row still quotes the CI run of the previous issue,
-it says so. Other runs are ``signoff sim`` of the bench and corner named; the plates_unit
+it says so. Rows R21 to R31 and the stress figures of R13 quote the sign-off run of
+commit 6e35501, which rebuilt the main plate drivers, made the same way. Other runs are
+``signoff sim`` of the bench and corner named; the plates_unit
 and off runs with a 0.05 ns step were made on the design before its last change to the
 enable sequencing outputs (gate capacitors on RELV, RELS, REL1 and the request latch,
 stronger RELV, RELS and REL1 drivers). Where a covering run has not been made, the table
@@ -128,12 +130,11 @@ says so.
      - Floating stack nodes and clocked keepers in clkgen reached 2.2 to 6.3 V.
      - clkgen rewritten by hand from a few gates, with ratioed latches, gate capacitors
        on stack nodes and light nodes, keepers on the PULL stack and an RC park delay.
-     - Sign-off run, startup at 0 and 100 uA: 1.944, 1.884 and 2.024 V at tt, slow and
-       fast. CI run of the previous issue: off 1.953, 1.920 and 2.024 V. Before the last change the fast figures were
-       2.030 V (start-up) and 2.048 V (off), at RELV and at the request latch; now the
-       worst pair is in the REL1 gate at the enable edge. Off at fast with a 0.05 ns
-       step: 2.072 V against 2.062 V at 0.1 ns (an earlier driver version), so the
-       excursion is real. Open at fast.
+     - Sign-off run of 6e35501, startup at 0 and 100 uA: 1.966, 1.944 and 2.002 V at tt,
+       slow and fast. The REL1_N node of the previous run (2.024 V at fast) is held by a
+       stronger driver; the worst pairs at fast are now small nodes of the drivers'
+       logic and the started latch (Design failures, "Stress rows at the fast corner:
+       recorded attempts"). Open at fast.
    * - R14
      - minor
      - Kit inverters inside the IP carry no junction areas.
@@ -195,6 +196,75 @@ says so.
        and high and raised again. Flow bench: recovery and removal are timed with
        setup and hold, slack 5.60 and 0.60 ns at slow, 5.89 and 0.12 ns at fast (the
        run before the last cell choice). Met.
+   * - R21
+     - serious
+     - Efficiency 39.8 % at tt and 37.4 % at slow: each final plate PMOS delivered 4.6 pC
+       a pumped cycle where 3.35 pC is needed, 0.75 pC of it straight into the final
+       NMOS, which turned on at every fall while the PMOS was still on.
+     - The final PMOS and NMOS of each main plate driver never conduct together. On a
+       rise the NMOS holds the plate until an early PG sense on a low-threshold PMOS
+       trips, just before the final PMOS conducts. On a fall PG is pulled up at once, a
+       3 um keeper holds the plate at VDD, the window closes once PG is up, and the NMOS
+       turns on only once the auxiliary plate is back high. The Miller capacitor is
+       30 fF at 35 uA, the final PMOS 40 um, and the gate capacitors on nodes that
+       switch every pumped cycle are 5 fF.
+     - Sign-off run of 6e35501, startup at 100 uA: 46.53, 45.88 and 44.84 % at tt, slow
+       and fast. Met at tt and slow, open at fast (45.05 % before the switch that stops
+       the early sense leaking while disabled, see Design failures). ``make
+       power-breakdown`` gives the overlap of each driver.
+   * - R22
+     - minor
+     - The failure notes put the efficiency loss on the plate wiring, but 168 of the
+       200 fF of each extracted plate net couple the plate to its own flying node.
+     - The loss is attributed from a measured budget (``make losses``), and the note is
+       corrected (Design failures, "Where the efficiency went").
+     - ``make losses`` at tt on bb472bf reproduced the measured budget within about 1 %
+       (total 499.6 uA, overlap 47.7 uA). Met.
+   * - R23
+     - serious
+     - A PMOS stack node of an o22ai_1 inside ctrl (extracted) rises to 2.36 V at tt at
+       the disable, lifted by gate coupling while its inner device is already off.
+     - The analog top's disable stress is judged by its own row (stress_disable_analog,
+       analog_stress_v of the stress tool), and the locked row stays over the whole
+       macro. ctrl also stops its own clock once READY is set (R31).
+     - Off bench at tt on bb472bf rerun with Gear and with a 0.02 ns step: stress_v
+       moves by under 1 mV (2.357 V), so the figure is the cell's own (Design failures,
+       "Controller stack nodes in the off bench"). Sign-off run of 6e35501, off: ctrl's
+       worst pair 2.194, 2.200 and 2.538 V at tt, slow and fast. Open. The cell-set
+       attempt of the previous issue stands (2.21 V without three- and four-high
+       stacks); edge rates and a reduced ctrl supply were not tried.
+   * - R28
+     - serious
+     - A separate analog-top figure cannot meet the locked stress row, which covers ctrl's
+       kit cells too.
+     - stress_disable stays over the whole macro and stays in signoff/pending while ctrl
+       misses it. stress_disable_analog is a second row of the project's.
+     - Sign-off run of 6e35501, off: analog top 1.960, 1.891 and 2.070 V at tt, slow and
+       fast (the last in the clock generator's join latch after the disable). Open at
+       fast.
+   * - R29
+     - serious
+     - The overhead budget left about 30 uA unassigned, and a break-before-make fall
+       with the window closed leaves the plate on 0.6 pF, where the Miller capacitor
+       lifts it past what the off final NMOS can take at 1.89 V.
+     - ``make losses`` closes its table to the measured total. The window closes only
+       once PG is up, and a keeper holds the plate while PG rises.
+     - ``make power-breakdown`` on 6e35501 (doc/power_breakdown.rst): every table adds up
+       to the measured supply current. Without the keeper the plate reached 2.07 V at
+       fast when stage 1 joined (Design failures, "Plate lifted above VDD when stage 1
+       joins"). Met.
+   * - R31
+     - serious
+     - The start-up bench leaves ctrl out, and ctrl drew 34.5 uA at tt in regulation.
+     - ctrl gates its own clock with the kit's integrated clock gate once READY is set,
+       until the next disable or test. The losses bench runs the routed ctrl beside the
+       macro and prints its share.
+     - Off bench copy at tt with ctrl on its own ammeter: 0.81 uA in regulation against
+       34.46 uA before. Logic bench: the gated clock stops after READY in both modes and
+       restarts for a test, a disable and a re-enable (442 checks, 0 failures). The
+       start-up and regulation benches still leave ctrl out, because a start-up run
+       with the extracted ctrl took 5.5 times as long (1267 against 229 s of one
+       thread). Partly met.
    * - S1
      - serious
      - The PMOS opens only after its flying node has overshot, so the drain junction

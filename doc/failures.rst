@@ -228,6 +228,17 @@ What is left sits at the enable and disable edges and in the phase senses, where
 of a few fF moves by a volt in under 100 ps. The figures are small, a few tens of mV
 over, but the rows stay in signoff/pending with the best figure of the CI run.
 
+4. With the new plate drivers (707df3a): REL1_N, which the release routes of the drawn
+   core lift at the enable edge, got a stronger driver and a gate capacitor, the
+   started node a second one, the arming latch outputs gate capacitors, and the PULL
+   gate of each driver its own 18 fF stack capacitor. Start-up at fast went from 2.024
+   to 2.007 V. Each fix moved the worst pair to another small node of the drivers'
+   logic at 2.007 to 2.03 V over the variants run (the PULL and command gates, the keeper
+   gate, PG_HIGH), mostly at the start of a rise, where PG_EARLY, HOLD and PULL switch
+   within 100 ps. Several of those waveforms alternate in sign from one 0.08 ns step to
+   the next, the trapezoidal ringing of "Trapezoidal ringing on small nodes", so part of
+   the last 10 mV is the integration method. The row stays open at fast with 2.007 V.
+
 Efficiency after the slew-controlled drivers: recorded attempts
 ---------------------------------------------------------------
 
@@ -249,6 +260,116 @@ gates and the gate capacitors. Each of the last three was cut as far as the stre
 figures allowed in the attempts above, so the row stays in signoff/pending with 39.9 %
 as its best figure. The sign-off run of 563fcec, with the trip point at 3.55 V, gave
 39.8, 37.4 and 39.7 %.
+
+That attribution was wrong (see "Where the efficiency went" below). A fourth attempt
+rebuilt the main plate drivers so that their final devices never conduct together, and
+cut the gate drive and the switching charge of the drivers' logic (the three entries
+after that one). The sign-off run of 707df3a gave 47.0 % at tt, 46.4 % at slow and
+45.05 % at fast. That design left the low-threshold early sense leaking into its clear
+while the macro was disabled, and the disabled supply current at fast read 5.1 uA
+(next entry). Its fix, a switch in the source of the sense, slows the sense a little,
+and the sign-off run of 6e35501 gives 46.5 % at tt, 45.9 % at slow and 44.8 % at fast.
+The same design with a 6 um switch gave 44.999 % at fast (startup at 100 uA, the
+variant swapped into the cells file of the deck that signoff sim wrote). The row is met
+at tt and slow and stays open at fast, where the ideal is 63 % and the comparator and
+auxiliary plates cost most. The 55 % stretch row is missed.
+Two more levers were weighed and not taken. A divider of 3 uA instead of 6 uA would
+save about 9 uA of supply at every corner, but it doubles the no-load skip period and
+the no-load runs would then hold a single regulated pulse in 5 us (R8). More charge a
+pumped cycle was not available without larger flying capacitors in the drawn core.
+
+Where the efficiency went
+-------------------------
+
+The efficiency note above put the loss on the plate wiring of the drawn core. The
+extracted netlist does not bear that out: of about 200 fF on each plate net, 168 fF
+couples the plate to its own flying node, in parallel with the 4 pF capacitor, and only
+about 33 fF goes to ground. A start-up run at 100 uA with each block's supply through
+its own ammeter and the final devices' drain currents saved showed where the supply went
+at tt (498 uA against 318 uA for an ideal tripler): the four final plate PMOS delivered
+292 uA where 212 uA were needed, 47 uA of it straight into the final NMOS, which turned
+on at every fall while the PMOS was still on; the PG pull-ups took 34 uA, the rest of
+the clock generator 48 uA and the comparator 14 uA. ``make losses`` now prints that
+table for any corner.
+
+Plate pulled below ground at the start of a rise
+------------------------------------------------
+
+The first break-before-make driver turned the final NMOS off as soon as the rise
+request arrived and let MFAST pull PG down only after that. PG then fell by about a
+volt in 0.3 ns while the plate floated on about 0.4 pF (its flying node floats too at
+that moment), and the Miller capacitor pulled the plate to -0.34 V: 2.14 V across the
+final PMOS at tt (startup at 100 uA, the variant clock generator swapped into the cells
+file of the deck that signoff sim wrote). The same run had no overlap left and 44.6 %
+efficiency, against 39.8 % before. The final NMOS now holds the plate until an early
+sense of PG, on a low-threshold PMOS, trips just before the final PMOS conducts, and
+that sense keeps it off until the request ends.
+
+Plate lifted above VDD when stage 1 joins
+-----------------------------------------
+
+With PG pulled up at the end of the request and the final NMOS waiting for the
+auxiliary plate, the plate floats for a few hundred ps. In regulation its window is open
+and conducting, so the plate sits on about 4.2 pF and the Miller capacitor lifts it by
+a few mV. In the first cycles after stage 1 joins, its flying node is only 0.35 V above
+OUT1 and the PMOS barely conducts, so the plate sat on about 0.5 pF and rose from 1.88 to
+2.07 V at fast as PG swept up (2.074 V across a sense inverter, same kind of run). A keeper
+PMOS now holds the plate at VDD from the end of the request until the auxiliary
+plate is back high, and the window now closes only once PG is up (PG_UP), so the
+Miller capacitor finds the plate held by the keeper or by the open window. With the
+keeper alone (3 um) and the window closing on the clock, the plate still reached
+2.05 V at fast in the first cycles of stage 2.
+
+PG overshoot at the start of the rise
+-------------------------------------
+
+MFAST pulls PG quickly from VDD to the final PMOS threshold and is stopped by the PG
+sense two gate delays later. With a 2 um MFAST, PG overshot by up to 0.8 V, the plate's
+first 1.2 V came in 0.2 ns instead of under the Miller loop, and both final devices
+conducted together for that time (4 uA a driver at tt). Three arrangements were run
+(startup at 100 uA, three corners each):
+
+1. One low-threshold sense for both MFAST and the final NMOS: overlap 1.7 uA a driver,
+   but MFAST stopped about 0.15 V above the PMOS threshold and the 45 uA mirror took
+   0.6 ns to cover the rest, so every rise started late. With MFAST also narrowed to
+   1 um the pump never regulated at slow.
+2. Regular sense for MFAST, low-threshold sense for the final NMOS: 45.3, 44.9 and
+   43.6 % at tt, slow and fast, but the fast start of each rise put the stage 2 NMOS at
+   2.02 to 2.04 V gate to drain at tt and fast.
+3. As 2 with MFAST narrowed to 0.8 um: overlap 0.6 uA a driver, stage 2 NMOS at 1.98 V
+   at tt and 1.96 V at fast, efficiency 45.6, 45.1 and 43.8 %. This is the design.
+
+Release route coupling into REL1_N
+----------------------------------
+
+The 2.024 V of the previous sign-off run at fast (xrel1_n.xnb, at the enable edge) is
+REL1_N lifted to 1.99 V while RELV rises beside it: the release pairs run side by side to
+the level shifters in the drawn core, and REL1_N was driven by a minimum OAI. The OAI is
+now sized like the other release drivers (1 um and 2 um) and REL1_N has a gate
+capacitor.
+
+Gate capacitors and switching charge
+------------------------------------
+
+Each 9 fF gate capacitor on a node that switches every pumped cycle costs about 0.1
+point of efficiency. Halving all of them (5 fF) gained 0.5 point at every corner but let
+the arming latch output and the started node at the enable edge reach 2.04 V at fast.
+The gate capacitors on the nodes of the plate drivers, the auxiliary drivers and the
+phase senses are now 5 fF where that held them, and those on enable-edge and static
+nodes stay at 9 fF, with two more on the arming latch outputs and a second one on the
+started node. The command gate, the auxiliary window gate and PG_HIGH kept 9 fF, because
+with 5 fF their nodes passed 2.0 V at fast. The PULL gate is written out in devices so
+that its NMOS stack node, which floats as HOLD falls at the start of every rise, gets
+18 fF (with 9 fF it reached -0.09 V and put 2.02 V across the device above it).
+
+Disabled current of the low-threshold sense
+-------------------------------------------
+
+The early PG sense of each plate driver is a low-threshold PMOS whose drain is held low
+by its clear while the plate is idle, and so whenever the macro is disabled. At fast and
+105 C each of the four leaks about 0.9 uA, and the off bench of 707df3a read 5.1 uA of
+disabled supply current against 0.87 uA at tt. The sense's source now goes to VDD
+through a regular PMOS that RELV_N turns off while the macro is disabled.
 
 Mean VBIAS at no load at slow
 -----------------------------
@@ -307,6 +428,46 @@ The bench was cut to a disable at 1.5 us and a record of 2.95 us, which still gi
 within 0.1 % from 0.7 us after the disable. The stock flow was also set to leave the
 ports unbuffered (DONT_BUFFER_PORTS), which removed the 17 port buffers that it had
 placed, 1039 transistors in all.
+
+The step limit and the integration method were checked at tt on the deck that
+``signoff sim`` wrote for the off bench on the design of commit bb472bf. The deck was run
+again in ngspice with signoff's start-up file, once with ``.options method=gear`` and
+once with a 0.02 ns step, and the off bench's post scripts were run on each folder. The
+0.02 ns run saved the node voltages alone, without the internal body nodes of the kit
+models, because with every vector saved it was stopped by the out-of-memory killer at
+15 GB. It took 52 min.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 14 22
+
+   * - Run at tt
+     - stress_v (V)
+     - Worst pair
+     - analog_stress_v (V)
+     - Worst pair
+   * - Trapezoidal, 0.1 ns
+     - 2.3574
+     - xctrl.x254 drain-source, 0.902 us
+     - 1.9370
+     - xdut.xpump.x12 gate-drain, 1.215 us
+   * - Gear, 0.1 ns
+     - 2.3582
+     - the same, 0.902 us
+     - 1.9312
+     - xdut.xclk.xckcmp.xnb gate-drain, 1.503 us
+   * - Trapezoidal, 0.02 ns
+     - 2.3578
+     - the same, 0.901 us
+     - 1.9420
+     - xdut.xpump.x12 gate-drain, 1.215 us
+
+xctrl.x254 is the PMOS of an o22ai_1 between the pull-up stack node and the output, and
+the pair is that stack node against the output. Both settings move stress_v by under 1 mV and analog_stress_v by under 6 mV, so
+the bench's step and method stand and the figure is the cell's own. The next stack
+nodes of the controller move more (2.166 V at 0.1 ns against 2.119 V at 0.02 ns for
+the second of them), and the pump core's x12 reads 1.923 V with Gear. The disabled
+current at tt read 0.850, 0.788 and 0.853 uA in the three runs.
 
 Stock flow under make -j
 ------------------------

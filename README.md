@@ -30,12 +30,12 @@ doc/datasheet.rst. signoff/pending lists every open item with its reason.
 
 | Cell | File | Contents |
 |---|---|---|
-| clkgen | spice/clkgen.spice | ctrl clock gate, enable sequencing with HELD, RC park delay, whole-cycle gating latches, plate-sensed phases, slew-controlled main plate drivers, auxiliary plate drivers |
+| clkgen | spice/clkgen.spice | ctrl clock gate, enable sequencing with HELD, RC park delay, whole-cycle gating latches, plate-sensed phases, slew-controlled main plate drivers whose final devices never conduct together, auxiliary plate drivers |
 | pump_core | spice/pump_core.spice, layout/pump_core.tcl | two cross-coupled stages (4 x 4 pF flying, 4 x 0.15 pF auxiliary), gate latches, 2 pF OUT1 reservoir, holds to VDD with g5v0d10v5 level shifters; drawn in Magic, 191.74 x 157.04 um (30111 um2) |
 | divider | spice/divider.spice | res_high_po 400 k / 200 k, pfet_g5v0d10v5 top switch with level shifter, MIM compensation |
 | comparator | spice/comparator.spice | StrongARM with 4 um2 input pair, kickback neutralisation, 1.5 pF VREF decoupling, SR latch cleared by PUMP_EN |
 | testload | spice/testload.spice | VREF-referenced 10 uA bias, x10 mirror, nfet_g5v0d10v5 cascode, switched by LOAD_EN |
-| ctrl | rtl/ctrl.sv, flow/ | release after HELD, READY, test-mode COUNT, asynchronous clear released through a synchroniser; sky130_fd_sc_hd through the stock OpenROAD flow |
+| ctrl | rtl/ctrl.sv, flow/ | release after HELD, READY, test-mode COUNT, asynchronous clear released through a synchroniser, own clock gated off once READY is set; sky130_fd_sc_hd through the stock OpenROAD flow |
 
 spice/nesvolt.spice is the analog top (VDD VSS CLK VREF EN TEST PUMP_EN LOAD_EN VBIAS RUN
 HELD CLKCTRL). It is not a listed cell. The off bench runs the routed ctrl beside it as
@@ -99,7 +99,9 @@ Outside CI:
 | `make sim` | the start-up bench at tt and 100 uA, drawn into doc/plots/startup_tt.png |
 | `make unit BENCH=pump_unit CORNER=fast` | one block bench (the unit benches are in signoff/nesvolt.toml and no row uses them) |
 | `make reenable-sweep` | re-enables 20, 90 and 170 ns after the disable, at slow and fast |
-| `make crossings` | the block benches at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make crossings` | the block benches at the crossings of the specification's ranges, and the start-up bench at fast and -40 C and at typical and 1.89 V (doc/crossings.rst) |
+| `make losses CORNER=tt` | the power breakdown at one corner: each block's share of the supply, the overlap of every pair of final plate devices, the charge a pumped cycle |
+| `make power-breakdown` | the same at tt, slow and fast, written into doc/power_breakdown.rst for the datasheet |
 | `make load-sweep` | the start-up bench at tt at 25, 50 and 75 uA, for the datasheet's load curves |
 | `make datasheet` | the datasheet's tables (doc/datasheet_tables.rst) and plots from the last sign-off run and the load sweep |
 | `make noise` | the .noise estimate of the loop's front end at each corner |
@@ -121,6 +123,7 @@ Outside CI:
 | flow | OpenSTA on the routed ctrl at the slow and fast libraries, and the router's violations |
 | core (pump_core.toml) | the drawn core alone with the other blocks as schematics, in regulation at 100 uA |
 | plates_unit | clkgen with the core in regulation: guards, rise and fall times, node against output as each window opens |
+| losses | start-up at 100 uA with each block's supply through its own ammeter, the routed ctrl driving PUMP_EN, and the final plate devices' currents saved (outside CI) |
 
 The transient step is limited to 0.1 ns in every bench that measures stress, because
 at 1 ns a floating node could move by volts in one step (doc/failures.rst). The
@@ -136,7 +139,11 @@ scripts are product code in tools/:
 - tools/stress.tcl flattens the simulated netlist, measures every gate, drain, source
   and body pair of every 1.8 V device over the whole transient (body junctions only
   while forward biased) and prints the worst device, pair and time, and the worst
-  device of each block.
+  device of each block. It prints the analog top apart as well (analog_stress_v, every
+  block but ctrl), for the project's own disable row.
+- tools/losses.tcl prints the power breakdown of the losses bench over the same window
+  as measure.tcl (tools/window.tcl) and fails unless the blocks add up to the measured
+  supply current.
 
 ## Documents
 
