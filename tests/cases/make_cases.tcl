@@ -307,20 +307,25 @@ write_file [file join $here stress_junction standins.spice] $standins
 
 # MACRO AND BENCH CASES
 
+# The macro top of the bench and controller cases, whose core peaks at 2 ns.
+proc macro_top {peak} {
+    return "
+.subckt nesvolt d g s b d2
+xcore d g s blk_a
+xtop d2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends nesvolt
+vmd md 0 pwl(0 0 1n 0 2n $peak 3n 0)
+vmd2 md2 0 pwl(0 0 4n 0 5n 1.5 6n 0)
+xdut md 0 0 0 md2 nesvolt"
+}
+
 # The macro top is defined in the deck, as signoff writes it, and is known by its name in
 # spice/. Its worst is xdut.xcore.xm1 gate-drain at 2 ns, then xdut.xtop gate-drain 1.5 V
 # at 5 ns. The bench's worst is the bare device xdriver gate-drain at 4 ns, then the pfet
 # of the kit inverter xkit gate-drain at 7 ns.
 proc bench_case {name macro_peak driver_peak kit_supply} {
     global here generated cells standins
-    write_file [file join $here $name run.sp] [stress_deck "* stress $name case, $generated" "
-.subckt nesvolt d g s b d2
-xcore d g s blk_a
-xtop d2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
-.ends nesvolt
-vmd md 0 pwl(0 0 1n 0 2n $macro_peak 3n 0)
-vmd2 md2 0 pwl(0 0 4n 0 5n 1.5 6n 0)
-xdut md 0 0 0 md2 nesvolt
+    write_file [file join $here $name run.sp] [stress_deck "* stress $name case, $generated" "[macro_top $macro_peak]
 vdd dd 0 pwl(0 0 3n 0 4n $driver_peak 5n 0)
 xdriver dd 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 vkit kp 0 pwl(0 0 6n 0 7n $kit_supply 8n 0)
@@ -361,14 +366,7 @@ xdut md 0 0 md2 nesvolt"]
 # bench's own xdriver, gate-drain 2.6 V at 4 ns, is above both.
 proc controller_case {name analog_peak controller_peak} {
     global here generated cells standins
-    write_file [file join $here $name run.sp] [stress_deck "* stress $name case, $generated" "
-.subckt nesvolt d g s b d2
-xcore d g s blk_a
-xtop d2 g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15
-.ends nesvolt
-vmd md 0 pwl(0 0 1n 0 2n $analog_peak 3n 0)
-vmd2 md2 0 pwl(0 0 4n 0 5n 1.5 6n 0)
-xdut md 0 0 0 md2 nesvolt
+    write_file [file join $here $name run.sp] [stress_deck "* stress $name case, $generated" "[macro_top $analog_peak]
 vcp cp 0 pwl(0 0 6n 0 7n $controller_peak 8n 0)
 xctrl cp 0 0 0 ctrl
 vdd dd 0 pwl(0 0 3n 0 4n 2.6 5n 0)
