@@ -42,18 +42,37 @@ crossing.
      - 1.89
      - 105
      - high, low
+   * - fast_cold
+     - ff
+     - 1.89
+     - -40
+     - low, high
+   * - typical_high_supply
+     - tt
+     - 1.89
+     - 27
+     - typical
+
+The block benches run at the first five. The locked corners reach 1.89 V only at 105 C,
+so they do not bound the voltage stress, which follows the supply. The start-up bench at
+100 uA therefore runs at fast_cold and typical_high_supply, and only there, with the pump
+core extracted as in the sign-off configuration. The block benches keep the schematic
+core (``signoff sim --schematic``).
 
 Running them
 ------------
 
-The comparator, divider and test load results come from::
+``make crossings`` runs every bench at its crossings. The comparator, divider and test
+load results come from::
 
     make crossings CROSSING_BENCHES="comparator_unit divider_unit testload_unit"
 
-and the clock generator and pump core results from the same target with
-``CROSSING_BENCHES="clkgen_unit pump_unit"``. The target runs two simulations at a time
-and benches/crossings/table.tcl writes every printed figure into
-build/crossings/table.md, with the worst stress pair of each run and every failed run.
+the clock generator and pump core results from the same target with
+``CROSSING_BENCHES="clkgen_unit pump_unit"``, and the start-up results with
+``CROSSING_BENCHES=startup``. The target runs two simulations at a time and
+benches/crossings/table.tcl writes every printed figure into build/crossings/table.md,
+with the worst stress pair of each run (and of the analog top alone where the bench
+prints it) and every failed run.
 
 A block passes at a crossing when its bench runs to the end, no 1.8 V device of the
 block exceeds 2.0 V (stress_v, the specification's invariant) and the block does its
@@ -66,6 +85,10 @@ job:
   0.3377), and TAP below 0.1 V within 100 ns of the disable.
 - testload: a load current of 70 to 140 uA from 2 to 4 V on VBIAS, the -30 to +40 %
   spread that the datasheet states.
+
+The start-up bench is held to the specification's rows at 100 uA: stress_v at most
+2.0 V, startup_us at most 2.0 us, mean VBIAS from 3.42 to 3.78 V, ripple at most 200 mV
+and efficiency_pct at least 45 %.
 
 Results
 -------
@@ -143,27 +166,25 @@ Results
    * - clkgen_unit
      - slow_cold
      - pass
-     - guard 1.85 ns, window closes 1.24 ns before its plate falls, main edges 2.47 to
-       4.45 ns, park 17.9 cycles, disabled 0.78 uA
+     - guard 1.57 ns, window closes 0.59 ns before its plate falls, main edges 4.0 to
+       7.7 ns, park 17.9 cycles, disabled 0.78 uA
    * - clkgen_unit
      - slow_hot
-     - pass
-     - guard 1.09 ns, window close 1.60 ns, park 19.7 cycles, disabled 0.80 uA
+     - miss
+     - guard 0.11 ns, window close 0.95 ns, park 19.8 cycles, disabled 0.80 uA
    * - clkgen_unit
      - fast_hot_low_supply
-     - open
-     - guard 0.60 ns, park 19.6 cycles, disabled 0.84 uA; window_close_ns is -39.1,
-       which is not a timing the plates can have, so the bench's edge pairing failed
-       there and the figure was not read further
+     - pass
+     - guard 0.45 ns, window close 0.44 ns, park 19.6 cycles, disabled 0.83 uA
    * - clkgen_unit
      - slow_passives_fast
-     - pass
-     - guard 1.93 ns, window close 1.26 ns, park 17.3 cycles, disabled 0.78 uA
+     - miss
+     - guard 0.07 ns, window close 0.65 ns, park 17.3 cycles, disabled 0.78 uA
    * - clkgen_unit
      - fast_passives_slow
-     - miss
-     - guard 0.29 ns, under the 0.4 ns that the plan asks at fast; window close
-       0.94 ns, park 20.2 cycles, disabled 0.93 uA
+     - open
+     - guard 0.15 ns, window close 0.18 ns, park 20.2 cycles, disabled 0.92 uA;
+       main_edge_ns is 459.9, so the bench's edge pairing failed there
    * - plates_unit
      - fast_hot_low_supply
      - pass
@@ -179,6 +200,16 @@ Results
      - pass
      - Open loop at 100 uA with ideal phases: VBIAS reaches 3.6 V in 0.76 to 1.20 us
        and ends at 4.43 V (slow_cold) to 4.94 V (fast_passives_slow).
+   * - startup
+     - fast_cold
+     - miss
+     - stress 2.047 V (xdut.xclk.xstage2.xdrive1.xpull.xna1 drain-source, 0.72 us),
+       start-up 0.560 us, mean 3.568 V, ripple 116 mV, efficiency 45.4 %
+   * - startup
+     - typical_high_supply
+     - miss
+     - stress 2.034 V (xdut.xpump.x12 gate-drain, stage 2 NMOS, 3.34 us), start-up
+       0.607 us, mean 3.565 V, ripple 105 mV, efficiency 45.2 %
 
 Notes
 -----
@@ -213,3 +244,20 @@ Notes
   no longer measures the window opening, which needs the pump as the load.
 - clkgen_unit and pump_unit have no stress post in crossings.toml, so no stress figure
   is given for them here.
+- The startup rows come from one run of ``make crossings CROSSING_BENCHES=startup`` on the
+  design of commit ecb2bb3 (the plate drivers of 6e35501), with the pump core extracted.
+  Both crossings miss the 2.0 V stress limit. At fast_cold the worst pair is the stack
+  of a plate driver's PULL gate at the start of a rise, the same kind of node as at the
+  locked fast corner (2.002 V there). At typical_high_supply it is the stage 2 NMOS of
+  the pump core in regulation, which has less margin since the rise of the new drivers
+  starts faster (1.959 V at tt and 1.80 V). Start-up time, mean, ripple and efficiency
+  are met at both. They stand in signoff/pending.
+- The clkgen_unit rows come from ``make crossings CROSSING_BENCHES=clkgen_unit`` on the
+  design of ecb2bb3. clkgen_unit drives fixed 4.4 pF plate loads, and with the new fall
+  sequence (PG up, window closed, then the final NMOS) its guards shrink to 0.07 to
+  0.15 ns at three crossings, where the clock generator before them gave 0.29 to
+  1.93 ns. With the pump as the load plates_unit gives 0.68 and 0.70 ns at the locked
+  fast corner, but it stops at tt and slow on the new drivers, and it was not rerun at
+  the crossings, so the guard with the real load at the slow crossings is not known.
+  These stand in signoff/pending.
+- The plates_unit rows come from the clock generator before the new plate drivers.

@@ -175,7 +175,16 @@ says so.
      - Slew control by the Miller capacitor, the bypass stops at the final PMOS
        threshold, and the final NMOS is released once.
      - plates_unit floating part 0.7 to 2.0 ns at every corner, window node 0.35 to
-       0.70 V above the output (no reversion). Met.
+       0.70 V above the output (no reversion), on the drivers of 563fcec. On the new
+       drivers plates_unit at fast (707df3a): floating part 0.26 and 0.27 ns, guards
+       0.68 and 0.70 ns, every window opening with its node 0.42 to 0.58 V above the
+       output. The floating part is now as short as a plain driver's, because MFAST
+       overshoots the PMOS threshold before the sense stops it, and the stage devices
+       keep less margin: the core bench (pump_core.toml) reads 1.938 to 1.989 V against
+       1.911 to 1.978 V before, and the start-up's pump core 1.96 to 1.97 V. At tt and
+       slow the bench stops on a plate that dips back under its middle level as the
+       window opens (signoff/pending). Windows met at fast, not measured at tt and
+       slow; the slow rise is no longer kept.
    * - R19
      - serious
      - HELD high for under 1 ns.

@@ -286,7 +286,7 @@ extracted netlist does not bear that out: of about 200 fF on each plate net, 168
 couples the plate to its own flying node, in parallel with the 4 pF capacitor, and only
 about 33 fF goes to ground. A start-up run at 100 uA with each block's supply through
 its own ammeter and the final devices' drain currents saved showed where the supply went
-at tt (498 uA against 318 uA for an ideal tripler): the four final plate PMOS delivered
+at tt, and ``make losses`` on bb472bf gives the same within about 1 % (498 uA against 318 uA for an ideal tripler): the four final plate PMOS delivered
 292 uA where 212 uA were needed, 47 uA of it straight into the final NMOS, which turned
 on at every fall while the PMOS was still on; the PG pull-ups took 34 uA, the rest of
 the clock generator 48 uA and the comparator 14 uA. ``make losses`` now prints that
@@ -330,14 +330,20 @@ conducted together for that time (4 uA a driver at tt). Three arrangements were 
 (startup at 100 uA, three corners each):
 
 1. One low-threshold sense for both MFAST and the final NMOS: overlap 1.7 uA a driver,
-   but MFAST stopped about 0.15 V above the PMOS threshold and the 45 uA mirror took
-   0.6 ns to cover the rest, so every rise started late. With MFAST also narrowed to
+   but MFAST stopped about 0.15 V above the PMOS threshold and left the rest to the
+   45 uA mirror (about 0.6 ns by I/C), so every rise started late. With MFAST also narrowed to
    1 um the pump never regulated at slow.
 2. Regular sense for MFAST, low-threshold sense for the final NMOS: 45.3, 44.9 and
    43.6 % at tt, slow and fast, but the fast start of each rise put the stage 2 NMOS at
    2.02 to 2.04 V gate to drain at tt and fast.
 3. As 2 with MFAST narrowed to 0.8 um: overlap 0.6 uA a driver, stage 2 NMOS at 1.98 V
-   at tt and 1.96 V at fast, efficiency 45.6, 45.1 and 43.8 %. This is the design.
+   at tt and 1.96 V at fast, efficiency 45.6, 45.1 and 43.8 %. The design kept this
+   arrangement.
+
+MFAST still overshoots, so the floating part of the rise is short again (0.26 ns as a
+10-90 % equivalent in plates_unit at fast on 707df3a, against 0.7 to 2.0 ns for the
+drivers of 563fcec). The stage devices stay under 2.0 V, with less margin than before
+(the core bench reads up to 1.989 V at fast).
 
 Release route coupling into REL1_N
 ----------------------------------
@@ -352,15 +358,15 @@ Gate capacitors and switching charge
 ------------------------------------
 
 Each 9 fF gate capacitor on a node that switches every pumped cycle costs about 0.1
-point of efficiency. Halving all of them (5 fF) gained 0.5 point at every corner but let
-the arming latch output and the started node at the enable edge reach 2.04 V at fast.
+point of efficiency. Halving all of them (5 fF) gained 0.4 to 0.5 point at every corner
+but let the started node at the enable edge reach 2.04 V at fast.
 The gate capacitors on the nodes of the plate drivers, the auxiliary drivers and the
 phase senses are now 5 fF where that held them, and those on enable-edge and static
 nodes stay at 9 fF, with two more on the arming latch outputs and a second one on the
 started node. The command gate, the auxiliary window gate and PG_HIGH kept 9 fF, because
-with 5 fF their nodes passed 2.0 V at fast. The PULL gate is written out in devices so
-that its NMOS stack node, which floats as HOLD falls at the start of every rise, gets
-18 fF (with 9 fF it reached -0.09 V and put 2.02 V across the device above it).
+with 5 fF their nodes passed 2.0 V at fast. The PULL gate takes 18 fF on its stack
+nodes, because its NMOS stack node floats as HOLD falls at the start of every rise (with
+9 fF it reached -0.09 V and put 2.02 V across the device above it).
 
 Disabled current of the low-threshold sense
 -------------------------------------------

@@ -24,7 +24,7 @@ set lines {
     ideal_ua                 %.1f 0 1 "Ideal tripler, 3 x (load + divider)"
     excess_ua                %.1f 0 1 "Total above the ideal tripler"
     clkgen_ua                %.1f 0 1 "clkgen"
-    plate_pmos_ua            %.1f 1 1 "Final main-plate PMOS and keepers of the four drivers"
+    plate_pmos_ua            %.1f 1 1 "Final main-plate PMOS and keepers"
     plate_ideal_ua           %.1f 2 1 "Ideal plate charge, 2 x (load + divider)"
     overlap_ua               %.1f 2 1 "Final PMOS and NMOS conducting together"
     overlap_stage1_drive1_ua %.1f 3 1 "Overlap in stage 1, driver 1"

@@ -49,36 +49,46 @@ d_cosim, and the start-up, regulation and re-enable benches drive PUMP_EN from E
 
 doc/datasheet.rst gives the electrical characteristics over the corners with the
 specification's limit beside each, the plots and the test-mode timing. The main figures
-of the sign-off run (`make -j 4 test` on the design of commit 563fcec, whole circuit
+of the sign-off run (`make -j 4 test` on the design of commit 6e35501, whole circuit
 with the extracted pump core, tt, slow and fast, 5 mismatch samples for the regulation
 bench):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.565 | 3.548 | 3.566 |
-| Mean VBIAS, regulation bench, 0 and 100 uA, with mismatch (V) | 3.42 to 3.78 | 3.477 to 3.746 over the 30 runs | | |
-| Start-up time at 100 uA (us) | 2.0 (stretch 1.0) | 0.708 | 1.166 | 0.544 |
-| Ripple at 100 uA (mV p-p) | 200 | 96.1 | 70.7 | 88.4 |
-| Efficiency at 100 uA (%) | 45 (stretch 55) | 39.8, unmet | 37.4, unmet | 39.7, unmet |
-| Supply current at no load (uA) | 200 | 50.4 | | |
+| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.564 | 3.550 | 3.565 |
+| Mean VBIAS, regulation bench, 0 and 100 uA, with mismatch (V) | 3.42 to 3.78 | 3.486 to 3.628 over the 30 runs | | |
+| Start-up time at 100 uA (us) | 2.0 (stretch 1.0) | 0.721 | 1.229 | 0.549 |
+| Ripple at 100 uA (mV p-p) | 200 | 91.6 | 71.0 | 85.3 |
+| Efficiency at 100 uA (%) | 45 (stretch 55) | 46.53 | 45.88 | 44.84, unmet |
+| Supply current at no load (uA) | 200 | 43.1 | | |
 | Disabled supply current, with ctrl (uA) | 2 at fast | | | 1.63 |
-| Largest voltage on a 1.8 V device, start-up, 0 and 100 uA (V) | 2.0 | 1.944 | 1.884 | 2.024, unmet |
-| Largest voltage on a 1.8 V device, disable, with ctrl (V) | 2.0 | 2.357, unmet | 2.245, unmet | 2.311, unmet |
-| Model start-up against transistors (%) | 10 | 2.4 | | |
+| Largest voltage on a 1.8 V device, start-up, 0 and 100 uA (V) | 2.0 | 1.966 | 1.944 | 2.002, unmet |
+| Largest voltage on a 1.8 V device, disable, with ctrl (V) | 2.0 | 2.194, unmet | 2.200, unmet | 2.538, unmet |
+| The same, analog top without ctrl (V) | 2.0 | 1.960 | 1.891 | 2.070, unmet |
+| Largest voltage on a 1.8 V device, re-enable during the discharge (V) | 2.0 | 1.973 | 1.938 | 2.011, unmet |
+| Model start-up against transistors (%) | 10 | 1.8 | | |
 | Test-mode COUNT against the first skip (cycles) | 1 | 0 | 0 | 0 |
-| Logic bench: failures, checks, unknown outputs | 0, at least 50, 0 | 0, 365, 0 | | |
-| ctrl flow: setup and hold slack (ns), route violations | 0, 0 | | 5.75, 0.64 | 5.92, 0.14; 0 violations |
-| Drawn core alone, worst pair in regulation (V) | 2.0 | 1.911 to 1.978 over the corners (pump_core.toml) | | |
+| Logic bench: failures, checks, unknown outputs | 0, at least 50, 0 | 0, 442, 0 | | |
+| ctrl flow: setup and hold slack (ns), route violations | 0, 0 | | 5.94, 0.66 | 5.99, 0.14; 0 violations |
+| Drawn core alone, worst pair in regulation (V) | 2.0 | 1.938 to 1.989 over the corners (pump_core.toml) | | |
 
-The unmet rows stand in signoff/pending, with their attempts in doc/failures.rst. At the
-start-up edge the worst pairs at fast are nodes of the clock generator, and at the
-disable the worst pairs are stack nodes inside ctrl's kit cells.
+The unmet rows stand in signoff/pending, with their attempts in doc/failures.rst. The
+main plate drivers were rebuilt so that their final devices never conduct together,
+which took the efficiency at 100 uA from 39.8, 37.4 and 39.7 % to the figures above.
+The power breakdown at the three corners is in the datasheet (`make power-breakdown`).
+At fast the worst pairs of the start-up are small nodes of the clock generator's logic,
+a few mV over 2.0 V, and at the disable stack nodes inside ctrl's kit cells. The
+start-up and regulation benches drive PUMP_EN from EN and leave ctrl out, because a
+start-up run with the extracted ctrl takes 5.5 times as long. ctrl stops its own clock
+once READY is set and then draws 0.8 uA (the losses bench, which runs it).
 
 ![VBIAS start-up at 100 uA at the three corners](doc/plots/startup_corners.png)
 
-The pump core is 30111 um2. `make -j 4 test` took 27 min 20 s on this machine (8
-cores), with the two configurations side by side, and `.ci/run` on a clean clone of
-commit 8904594 with an empty HOME took 26 min 54 s and gave the same figures.
+The pump core is 30111 um2. `make -j 4 test` on the design of 6e35501 took about 36 min
+on this machine (8 cores) with other simulations beside it, and `.ci/run` on a clean
+clone of commit e266096 with an empty HOME took 44 min 6 s, with the power breakdown,
+the load sweep and the crossings running beside it. It gave the same figures, apart from
+the fifth digit of two off-bench figures.
 
 ## Use
 
