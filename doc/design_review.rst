@@ -210,8 +210,8 @@ says so.
      - Efficiency 39.8 % at tt and 37.4 % at slow: each final plate PMOS delivered 4.6 pC
        a pumped cycle where 3.35 pC is needed, 0.75 pC of it straight into the final
        NMOS, which turned on at every fall while the PMOS was still on.
-     - The final PMOS and NMOS of each main plate driver never conduct together. On a
-       rise the NMOS holds the plate until an early PG sense on a low-threshold PMOS
+     - The final PMOS and NMOS of each main plate driver hand over at their thresholds
+       (about 1 uA a driver of overlap left at fast). On a rise the NMOS holds the plate until an early PG sense on a low-threshold PMOS
        trips, just before the final PMOS conducts. On a fall PG is pulled up at once, a
        3 um keeper holds the plate at VDD, the window closes once PG is up, and the NMOS
        turns on only once the auxiliary plate is back high. The Miller capacitor is

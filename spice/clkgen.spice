@@ -74,7 +74,8 @@ XPK X XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps
 * while the flying node floats and heavy once its PMOS conducts. MFAST bypasses
 * the mirror until PG reaches the sense threshold, which lies near the final
 * PMOS threshold.
-* The final PMOS and NMOS never conduct together. On a rise the final NMOS holds
+* The final PMOS and NMOS hand over at their thresholds, so they barely conduct
+* together (about 1 uA a driver of overlap at fast). On a rise the final NMOS holds
 * the plate while PG falls towards the threshold, else the Miller capacitor would
 * pull a plate of about 0.4 pF below ground, and it lets go on an early sense just
 * before the final PMOS conducts. On a fall PG is pulled up at once, while a
@@ -113,7 +114,7 @@ Xdamp_early PG_EARLY VSS clkgen_damper l=0.5
 Xkeep_n HOLD AUX_HIGH_N KEEP_N VDD VSS clkgen_nand wn=1 wp=2 damp=0.5   $ keeper gate in about 50 ps
 XMK PLATE KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1   $ about 300 ohm against 0.25 mA of Miller current, small so the plate edges hardly reach KEEP_N
 * PULL = not (PG_EARLY or HOLD and AUX_HIGH_N)
-Xpull AUX_HIGH_N HOLD PG_EARLY PULL VDD VSS clkgen_aoi wn=1 wp=2 damp=2   $ final NMOS gate in about 0.1 ns, 18 fF on its stack node, which floats while HOLD falls
+Xpull AUX_HIGH_N HOLD PG_EARLY PULL VDD VSS clkgen_aoi wn=1 wp=2 damp=2   $ final NMOS gate in about 0.1 ns, 18 fF on its stack nodes, the NMOS one floating while HOLD falls
 * PG up, for the window, which closes only once the final PMOS is off. Long
 * channels keep the crowbar small while PG rests near mid-rail during the slew.
 Xup_n PG PG_UP_N VDD VSS clkgen_inverter wn=0.42 wp=0.42 nlen=0.5 plen=0.5   $ trips near mid-rail

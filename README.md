@@ -30,7 +30,7 @@ doc/datasheet.rst. signoff/pending lists every open item with its reason.
 
 | Cell | File | Contents |
 |---|---|---|
-| clkgen | spice/clkgen.spice | ctrl clock gate, enable sequencing with HELD, RC park delay, whole-cycle gating latches, plate-sensed phases, slew-controlled main plate drivers whose final devices never conduct together, auxiliary plate drivers |
+| clkgen | spice/clkgen.spice | ctrl clock gate, enable sequencing with HELD, RC park delay, whole-cycle gating latches, plate-sensed phases, slew-controlled main plate drivers whose final devices barely conduct together, auxiliary plate drivers |
 | pump_core | spice/pump_core.spice, layout/pump_core.tcl | two cross-coupled stages (4 x 4 pF flying, 4 x 0.15 pF auxiliary), gate latches, 2 pF OUT1 reservoir, holds to VDD with g5v0d10v5 level shifters; drawn in Magic, 191.74 x 157.04 um (30111 um2) |
 | divider | spice/divider.spice | res_high_po 400 k / 200 k, pfet_g5v0d10v5 top switch with level shifter, MIM compensation |
 | comparator | spice/comparator.spice | StrongARM with 4 um2 input pair, kickback neutralisation, 1.5 pF VREF decoupling, SR latch cleared by PUMP_EN |
@@ -73,7 +73,7 @@ bench):
 | Drawn core alone, worst pair in regulation (V) | 2.0 | 1.938 to 1.989 over the corners (pump_core.toml) | | |
 
 The unmet rows stand in signoff/pending, with their attempts in doc/failures.rst. The
-main plate drivers were rebuilt so that their final devices never conduct together,
+main plate drivers were rebuilt so that their final devices barely conduct together,
 which took the efficiency at 100 uA from 39.8, 37.4 and 39.7 % to the figures above.
 The power breakdown at the three corners is in the datasheet (`make power-breakdown`).
 At fast the worst pairs of the start-up are small nodes of the clock generator's logic,
