@@ -262,7 +262,7 @@ as its best figure. The sign-off run of 563fcec, with the trip point at 3.55 V, 
 39.8, 37.4 and 39.7 %.
 
 That attribution was wrong (see "Where the efficiency went" below). A fourth attempt
-rebuilt the main plate drivers so that their final devices never conduct together, and
+rebuilt the main plate drivers so that their final devices barely conduct together, and
 cut the gate drive and the switching charge of the drivers' logic (the three entries
 after that one). The sign-off run of 707df3a gave 47.0 % at tt, 46.4 % at slow and
 45.05 % at fast. That design left the low-threshold early sense leaking into its clear
