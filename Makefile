@@ -134,6 +134,23 @@ $(COSIM): rtl/ctrl.sv benches/testmode/ctrl_cosim.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -o $@ rtl/ctrl.sv benches/testmode/ctrl_cosim.sv
 
+# OUTPUT LEVELS
+# Outside CI. Every row of the 3.3, 3.0 and 2.7 V levels at tt, slow and fast, and the
+# level changed across a disable (benches/levels/levels.toml). signoff exits 0 on a
+# partial run whatever its rows gave, so the table records failures too, with the
+# run named in doc/levels.rst.
+LEVELS_RUN = build/signoff/levels
+
+.PHONY: levels
+levels: build/layout/pump_core.gds $(COSIM)
+	mkdir -p build
+	commit=$$(git rev-parse --short HEAD); \
+		changes=$$(git status --porcelain -- spice benches tools signoff rtl); \
+		echo "the design of commit $$commit$${changes:+ with uncommitted changes}" > build/levels_run.txt
+	$(SIGNOFF) run benches/levels/levels.toml --only spec > build/levels.log 2>&1 || { tail -n 30 build/levels.log; exit 1; }
+	tclsh tools/datasheet_tables.tcl -run $(LEVELS_RUN) -config benches/levels/levels.toml -out doc/levels_tables.rst
+	@grep -E '^(row|SIGNOFF)' build/levels.log || true
+
 # WELL BIPOLARS
 # Outside CI. Start-up at slow and fast and 100 uA with the vertical bipolars of the pump
 # switches, to compare with the startup rows of the sign-off run.

@@ -2,4 +2,4 @@
 .include surroundings.spice
 
 * MACRO
-Xdut vddpin 0 clk vref en 0 en 0 vbias run held clkctrl nesvolt
+Xdut vddpin 0 clk vref en 0 en 0 vbias run held clkctrl sel1 sel0 nesvolt

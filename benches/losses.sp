@@ -12,30 +12,30 @@ Venable ens 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
 * VBIAS has no ammeter, because 0 V sources on the VBIAS pins let the first transient
 * step diverge at some corners (the divider's level shifter ran to hundreds of volts).
 * The divider's current from VBIAS is taken as its top switch's drain current instead.
-.subckt nesvolt_metered VDD VSS CLK VREF EN TEST PUMP_EN LOAD_EN VBIAS RUN HELD CLKCTRL
+.subckt nesvolt_metered VDD VSS CLK VREF EN TEST PUMP_EN LOAD_EN VBIAS RUN HELD CLKCTRL LEVEL1 LEVEL0
 Vclkgen VDD VDD_CLK 0
 Vpump_core VDD VDD_PUMP 0
 Vdivider VDD VDD_DIV 0
 Vcomparator VDD VDD_CMP 0
 Vtestload VDD VDD_LOAD 0
-XCLK VDD_CLK VSS CLK EN TEST PUMP_EN RUN CKCMP ENABLE HELD CLKCTRL RELV RELV_N RELS RELS_N REL1 REL1_N CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 clkgen
+XCLK VDD_CLK VSS CLK EN TEST PUMP_EN RUN CKCMP ENABLE HELD CLKCTRL RELV RELV_N RELS RELS_N REL1 REL1_N CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 LEVEL1 LEVEL0 clkgen
 XPUMP VDD_PUMP VSS CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 RELV RELV_N RELS RELS_N REL1 REL1_N VBIAS pump_core
-XDIV VDD_DIV VSS VBIAS ENABLE TAP divider
+XDIV VDD_DIV VSS VBIAS ENABLE TAP LEVEL1 LEVEL0 divider
 XCMP VDD_CMP VSS CKCMP TAP VREF ENABLE RUN comparator
 XLOAD VDD_LOAD VSS VREF LOAD_EN VBIAS testload
-XWIRES VSS CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 CKCMP RUN ENABLE TAP LOAD_EN VBIAS RELV RELV_N RELS RELS_N REL1 REL1_N nesvolt_wires
+XWIRES VSS CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 CKCMP RUN ENABLE TAP LOAD_EN VBIAS RELV RELV_N RELS RELS_N REL1 REL1_N LEVEL1 LEVEL0 nesvolt_wires
 .ends nesvolt_metered
 
 * CONTROLLER
-* As in the off bench, TEST held low and RST_N high, and ctrl drives PUMP_EN.
+* As in the off bench, TEST held low and RST_N high, and ctrl drives PUMP_EN and LEVEL.
 Xtest_driver vbench 0 0 vbench vbench test sky130_fd_sc_hd__inv_2
 Xreset_driver 0 0 0 vbench vbench rst_n sky130_fd_sc_hd__inv_2
 Vctrl vddpin vdd_ctrl 0
 Xctrl vdd_ctrl 0 clkctrl en test rst_n run held pump_en load_en ready
-+ count0 count1 count2 count3 count4 count5 count6 count7 ctrl
++ count0 count1 count2 count3 count4 count5 count6 count7 sel1 sel0 level1 level0 ctrl
 
 * MACRO
-Xdut vddpin 0 clk vref en test pump_en load_en vbias run held clkctrl nesvolt_metered
+Xdut vddpin 0 clk vref en test pump_en load_en vbias run held clkctrl level1 level0 nesvolt_metered
 
 .tran 1n 4u 0 0.1n
 .control

@@ -19,7 +19,7 @@ Ven pump_en 0 {vdd}
 * the DC tap ratio. That ratio refers it to VBIAS here, not the AC gain from Vbias, which
 * falls above the TAP pole where the MIM and gate capacitances no longer keep 1:2.
 Vbias vbias 0 dc 3.6 ac 1
-xdiv vdd 0 vbias pump_en tap divider
+xdiv vdd 0 vbias pump_en tap 0 0 divider
 Cwire_tap tap 0 5f
 
 * REFERENCE THROUGH THE BENCH SOURCE IMPEDANCE

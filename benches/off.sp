@@ -10,14 +10,15 @@ Venable ens 0 PWL(0 {vdd} 100n {vdd} 100.1n 0 1.5u 0 1.5001u {vdd})
 
 * CONTROLLER
 * TEST is held low and RST_N high through kit inverters. The controller's
-* supply is the macro's, so its leakage counts in the disabled current.
+* supply is the macro's, so its leakage counts in the disabled current. SEL comes
+* from the surroundings, and the macro reads the level that ctrl latched.
 Xtest_driver vbench 0 0 vbench vbench test sky130_fd_sc_hd__inv_2
 Xreset_driver 0 0 0 vbench vbench rst_n sky130_fd_sc_hd__inv_2
 Xctrl vddpin 0 clkctrl en test rst_n run held pump_en load_en ready
-+ count0 count1 count2 count3 count4 count5 count6 count7 ctrl
++ count0 count1 count2 count3 count4 count5 count6 count7 sel1 sel0 level1 level0 ctrl
 
 * MACRO
-Xdut vddpin 0 clk vref en test pump_en load_en vbias run held clkctrl nesvolt
+Xdut vddpin 0 clk vref en test pump_en load_en vbias run held clkctrl level1 level0 nesvolt
 
 .tran 1n 2.95u 0 0.1n
 .control

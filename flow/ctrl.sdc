@@ -14,10 +14,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
 # RUN comes from the comparator latch a few ns after the CLK falling edge.
 set_input_delay -clock clk -clock_fall -max 4 [get_ports RUN]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports RUN]
-# EN, TEST, RST_N and HELD are asynchronous and reach only synchronisers and the
-# clear. Their setup and recovery stay bounded by one period, and no hold or
+# EN, TEST, RST_N, HELD and SEL are asynchronous and reach only synchronisers and
+# the clear. Their setup and recovery stay bounded by one period, and no hold or
 # removal check applies to them.
-set asynchronous [get_ports {EN TEST RST_N HELD}]
+set asynchronous [get_ports {EN TEST RST_N HELD SEL[*]}]
 set_input_delay -clock clk 0 $asynchronous
 set_false_path -hold -from $asynchronous
 

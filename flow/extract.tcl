@@ -31,7 +31,7 @@ ext2spice -o routed.spice
 
 # NETLIST
 # The subcircuit keeps Magic's devices and capacitors, takes the pin order of
-# the analog top and plain names for the count bits.
+# the analog top and plain names for the bus bits.
 set channel [open routed.spice]
 set text [string map {"\n+" " "} [read $channel]]
 close $channel
@@ -40,12 +40,13 @@ set pins {VDD VSS CLK EN TEST RST_N RUN HELD PUMP_EN LOAD_EN READY}
 for {set bit 0} {$bit < 8} {incr bit} {
     lappend pins COUNT$bit
 }
+lappend pins SEL1 SEL0 LEVEL1 LEVEL0
 set names {}
 set lines {}
 set nmos 0
 set pmos 0
 foreach line [split $text \n] {
-    set line [regsub -all {COUNT\[([0-7])\]} $line {COUNT\1}]
+    set line [regsub -all {(COUNT|SEL|LEVEL)\[([0-7])\]} $line {\1\2}]
     # Flattened cell pins name internal nets, and the kit's cell prefix is dropped
     # from them so that no name in the netlist reads as a kit cell.
     set line [string map {sky130_fd_sc_hd__ {}} $line]

@@ -7,6 +7,7 @@ module nesvolt_model (
   input  logic TEST,
   input  logic PUMP_EN,
   input  logic LOAD_EN,
+  input  logic [1:0] LEVEL,  // latched output level, the SEL code
   output logic CLKCTRL,
   output logic RUN,
   output logic HELD
@@ -17,30 +18,34 @@ module nesvolt_model (
   // value a line). Each stage is a curve of its output current against its
   // headroom (output less input), measured with the stage pumping every cycle
   // into a fixed output, and given a point a line (stageN_point HEADROOM CURRENT).
+  // A level is given by its divider and its mode, each a line with the level first
+  // (divider_ratio LEVEL RATIO, doubler LEVEL 0 or 1), and a file that leaves a
+  // level out leaves the model unable to release at that level.
   localparam integer CURVE_POINTS = 8;
 
   real vdd                 = 1.8;
   real vref                = 1.2;
-  real stage1_headroom [1:CURVE_POINTS] = '{0.3741, 0.5702, 0.7865, 1.0337, 0.0, 0.0, 0.0, 0.0};
-  real stage1_current  [1:CURVE_POINTS] = '{418.3e-6, 378.0e-6, 340.0e-6, 279.1e-6, 0.0, 0.0, 0.0, 0.0};
-  real stage2_headroom [1:CURVE_POINTS] = '{0.1552, 0.5492, 0.9392, 1.3190, 1.5851, 0.0, 0.0, 0.0};
-  real stage2_current  [1:CURVE_POINTS] = '{453.9e-6, 405.8e-6, 325.1e-6, 159.0e-6, -142.3e-6, 0.0, 0.0, 0.0};
-  integer stage1_points    = 4;
-  integer stage2_points    = 5;
-  real stage1_input_loss   = 12.6e-6;   // A drawn at the input beyond the output current
-  real stage1_supply_loss  = 222.5e-6;  // A drawn by the plates beyond the output current
-  real stage2_input_loss   = 9.6e-6;
-  real stage2_supply_loss  = 237.9e-6;
-  real divider_ratio       = 2.9634;    // VBIAS over TAP
-  real divider_resistance  = 613.0e3;   // ohm, VBIAS to VSS while released
-  real comparator_offset   = -1.2e-3;   // V at TAP, added to VREF
+  real headroom_point [1:2][1:CURVE_POINTS] = '{
+    '{0.3094, 0.5206, 0.7555, 1.0120, 0.0, 0.0, 0.0, 0.0},
+    '{0.1550, 0.5490, 0.9391, 1.3180, 1.4590, 0.0, 0.0, 0.0}};
+  real current_point [1:2][1:CURVE_POINTS] = '{
+    '{404.6e-6, 366.0e-6, 330.7e-6, 265.3e-6, 0.0, 0.0, 0.0, 0.0},
+    '{453.1e-6, 403.9e-6, 324.1e-6, 151.2e-6, -1277.4e-6, 0.0, 0.0, 0.0}};
+  integer curve_points [1:2] = '{4, 5};
+  real input_loss [1:2]    = '{15.9e-6, 9.3e-6};     // A drawn at a stage's input beyond its output current
+  real supply_loss [1:2]   = '{94.6e-6, 131.6e-6};   // A drawn by a stage's plates beyond its output current
+  real divider_ratio [0:3] = '{2.9631, 2.7118, 2.4654, 2.2189};        // VBIAS over TAP
+  real divider_resistance [0:3] = '{613.3e3, 643.8e3, 683.9e3, 740.1e3};  // ohm, VBIAS to VSS while released
+  logic doubler_level [0:3] = '{1'b0, 1'b0, 1'b1, 1'b1};  // stage 1 stays parked and stage 2 pumps alone
+  logic level_given [0:3] = '{1'b1, 1'b1, 1'b1, 1'b1};
+  real comparator_offset   = -1.05e-3;   // V at TAP, added to VREF
   real park_cycles         = 18;        // stage 1 pumps from this cycle on, the first whole one being 0
-  real discharge_ns        = 307.6;     // disable to every hold engaged
-  real hold_resistance     = 295.7;     // ohm, VBIAS to VDD once disabled
-  real out1_hold_resistance = 116.4;    // ohm, OUT1 to VDD while stage 1 is parked
-  real out1_capacitance    = 9.66e-12;  // F, effective on OUT1 once stage 1 has joined
+  real discharge_ns        = 307.7;     // disable to every hold engaged
+  real hold_resistance     = 295.9;     // ohm, VBIAS to VDD once disabled
+  real out1_hold_resistance = 115.5;    // ohm, OUT1 to VDD while stage 1 is parked
+  real out1_capacitance    = 11.0e-12;  // F, effective on OUT1 once stage 1 has joined
   real testload_current    = 100.0e-6;  // A, internal load while LOAD_EN is high
-  real idle_current        = 31.1e-6;   // A from VDD while released, clock and comparator
+  real idle_current        = 28.3e-6;   // A from VDD while released, clock and comparator
   real output_capacitance  = 101.0e-12; // F on VBIAS, on chip and photodiode
   real dark_current        = 10.0e-9;   // A, photodiode
   real diode_drop          = 0.7;       // V, lowest VBIAS below VDD
@@ -53,7 +58,8 @@ module nesvolt_model (
   logic engaged;                        // every hold engaged
   logic released;
   logic started;
-  logic joined;
+  logic park_done;                      // stage 1's park count has run out
+  logic joined;                         // stage 1 pumps
   logic pump_cycle;
   integer cycle;                        // whole cycles since the release, -1 before the first
   realtime last_rise;
@@ -81,18 +87,27 @@ module nesvolt_model (
 
   // PARAMETER FILE
   task automatic load_parameters(input string path);
-    integer file, status, line_number, point;
+    integer file, status, line_number, stage, point, level;
     string name, line;
-    real value, current;
+    real value, second;
     logic known;
+    logic ratio_given [0:3];
+    logic resistance_given [0:3];
+    logic mode_given [0:3];
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("nesvolt_model: cannot open parameter file %s", path);
       $fatal(1);
     end
-    // A file gives whole curves.
-    stage1_points = 0;
-    stage2_points = 0;
+
+    // A file gives whole curves and its own levels of the divider.
+    curve_points[1] = 0;
+    curve_points[2] = 0;
+    for (level = 0; level < 4; level = level + 1) begin
+      ratio_given[level] = 1'b0;
+      resistance_given[level] = 1'b0;
+      mode_given[level] = 1'b0;
+    end
     line_number = 0;
     while (!$feof(file)) begin
       line = "";
@@ -100,25 +115,34 @@ module nesvolt_model (
       line_number = line_number + 1;
       if (status == 0 || line.len() == 0 || line == "\n" || line[0] == "#")
         continue;
-      status = $sscanf(line, "%s %f %f", name, value, current);
+      status = $sscanf(line, "%s %f %f", name, value, second);
       known = 1'b1;
-      if (status == 3 && name == "stage1_point" && stage1_points < CURVE_POINTS) begin
-        stage1_points = stage1_points + 1;
-        stage1_headroom[stage1_points] = value;
-        stage1_current[stage1_points] = current;
-      end else if (status == 3 && name == "stage2_point" && stage2_points < CURVE_POINTS) begin
-        stage2_points = stage2_points + 1;
-        stage2_headroom[stage2_points] = value;
-        stage2_current[stage2_points] = current;
+      stage = name == "stage1_point" ? 1 : name == "stage2_point" ? 2 : 0;
+      level = int'(value);
+      if (status == 3 && stage > 0 && curve_points[stage] < CURVE_POINTS) begin
+        curve_points[stage] = curve_points[stage] + 1;
+        headroom_point[stage][curve_points[stage]] = value;
+        current_point[stage][curve_points[stage]] = second;
+      end else if (status == 3 && value == level && level >= 0 && level < 4
+                   && (name == "divider_ratio" || name == "divider_resistance"
+                       || name == "doubler" && (second == 0 || second == 1))) begin
+        if (name == "divider_ratio") begin
+          divider_ratio[level] = second;
+          ratio_given[level] = 1'b1;
+        end else if (name == "divider_resistance") begin
+          divider_resistance[level] = second;
+          resistance_given[level] = 1'b1;
+        end else begin
+          doubler_level[level] = second == 1;
+          mode_given[level] = 1'b1;
+        end
       end else if (status == 2) begin
         if (name == "vdd") vdd = value;
         else if (name == "vref") vref = value;
-        else if (name == "stage1_input_loss") stage1_input_loss = value;
-        else if (name == "stage1_supply_loss") stage1_supply_loss = value;
-        else if (name == "stage2_input_loss") stage2_input_loss = value;
-        else if (name == "stage2_supply_loss") stage2_supply_loss = value;
-        else if (name == "divider_ratio") divider_ratio = value;
-        else if (name == "divider_resistance") divider_resistance = value;
+        else if (name == "stage1_input_loss") input_loss[1] = value;
+        else if (name == "stage1_supply_loss") supply_loss[1] = value;
+        else if (name == "stage2_input_loss") input_loss[2] = value;
+        else if (name == "stage2_supply_loss") supply_loss[2] = value;
         else if (name == "comparator_offset") comparator_offset = value;
         else if (name == "park_cycles") park_cycles = value;
         else if (name == "discharge_ns") discharge_ns = value;
@@ -139,30 +163,69 @@ module nesvolt_model (
       end
     end
     $fclose(file);
-    if (stage1_points < 2 || stage2_points < 2) begin
-      $display("nesvolt_model: %s gives fewer than two points of a stage curve", path);
+
+    // Checks
+    for (stage = 1; stage <= 2; stage = stage + 1) begin
+      if (curve_points[stage] < 2) begin
+        $display("nesvolt_model: %s gives fewer than two points of the stage %0d curve", path, stage);
+        $fatal(1);
+      end
+      for (point = 2; point <= curve_points[stage]; point = point + 1)
+        if (headroom_point[stage][point] <= headroom_point[stage][point - 1]) begin
+          $display("nesvolt_model: %s: stage %0d headroom does not rise at point %0d", path, stage, point);
+          $fatal(1);
+        end
+    end
+    known = 1'b0;
+    for (level = 0; level < 4; level = level + 1) begin
+      if (ratio_given[level] !== resistance_given[level] || ratio_given[level] !== mode_given[level]) begin
+        $display("nesvolt_model: %s gives only some of the divider and the mode at level %0d", path, level);
+        $fatal(1);
+      end
+      level_given[level] = ratio_given[level];
+      if (level_given[level]) begin
+        known = 1'b1;
+        if (divider_ratio[level] <= 1 || divider_resistance[level] <= 0) begin
+          $display("nesvolt_model: %s holds a divider out of range at level %0d", path, level);
+          $fatal(1);
+        end
+      end
+    end
+    if (!known) begin
+      $display("nesvolt_model: %s gives no level", path);
       $fatal(1);
     end
-    for (point = 2; point <= stage1_points; point = point + 1)
-      if (stage1_headroom[point] <= stage1_headroom[point - 1]) begin
-        $display("nesvolt_model: %s: stage 1 headroom does not rise at point %0d", path, point);
-        $fatal(1);
-      end
-    for (point = 2; point <= stage2_points; point = point + 1)
-      if (stage2_headroom[point] <= stage2_headroom[point - 1]) begin
-        $display("nesvolt_model: %s: stage 2 headroom does not rise at point %0d", path, point);
-        $fatal(1);
-      end
-    if (divider_ratio <= 1 || divider_resistance <= 0 || output_capacitance <= 0 || park_cycles < 0
-        || discharge_ns < 0 || hold_resistance <= 0 || out1_hold_resistance <= 0 || out1_capacitance < 0) begin
+    if (output_capacitance <= 0 || park_cycles < 0 || discharge_ns < 0 || hold_resistance <= 0
+        || out1_hold_resistance <= 0 || out1_capacitance < 0) begin
       $display("nesvolt_model: %s holds a value out of range", path);
+      $fatal(1);
+    end
+  endtask
+
+  // LEVEL
+  // LEVEL is read while released only, at every cycle, as the analog top reads its pins.
+  function automatic logic doubler();
+    return doubler_level[LEVEL];
+  endfunction
+
+  task automatic check_level();
+    if ($isunknown(LEVEL)) begin
+      $display("nesvolt_model: LEVEL is unknown while released, at %0t ns", $realtime);
+      $fatal(1);
+    end
+    if (!level_given[LEVEL]) begin
+      $display("nesvolt_model: level %b is not in the parameter file", LEVEL);
       $fatal(1);
     end
   endtask
 
   // EQUATIONS
   function automatic real trip_point();
-    return divider_ratio * (vref + comparator_offset);
+    return divider_ratio[LEVEL] * (vref + comparator_offset);
+  endfunction
+
+  function automatic real divider_current(input real output_voltage);
+    return output_voltage / divider_resistance[LEVEL];
   endfunction
 
   function automatic real external_load();
@@ -183,66 +246,63 @@ module nesvolt_model (
   // first point the current stays at its first value, because the switches limit
   // it there, and beyond the last the last segment is extended.
   function automatic real stage_current(input integer stage, input real headroom);
-    integer segment, points;
+    integer segment;
     real h0, h1, i0, i1;
-    points = stage == 1 ? stage1_points : stage2_points;
-    if (headroom < (stage == 1 ? stage1_headroom[1] : stage2_headroom[1]))
-      return stage == 1 ? stage1_current[1] : stage2_current[1];
+    if (headroom < headroom_point[stage][1])
+      return current_point[stage][1];
     segment = 1;
-    while (segment < points - 1
-           && headroom > (stage == 1 ? stage1_headroom[segment + 1] : stage2_headroom[segment + 1]))
+    while (segment < curve_points[stage] - 1 && headroom > headroom_point[stage][segment + 1])
       segment = segment + 1;
-    h0 = stage == 1 ? stage1_headroom[segment] : stage2_headroom[segment];
-    h1 = stage == 1 ? stage1_headroom[segment + 1] : stage2_headroom[segment + 1];
-    i0 = stage == 1 ? stage1_current[segment] : stage2_current[segment];
-    i1 = stage == 1 ? stage1_current[segment + 1] : stage2_current[segment + 1];
+    h0 = headroom_point[stage][segment];
+    h1 = headroom_point[stage][segment + 1];
+    i0 = current_point[stage][segment];
+    i1 = current_point[stage][segment + 1];
     return i0 + (i1 - i0) * (headroom - h0) / (h1 - h0);
   endfunction
 
   // Open-circuit gain (headroom at zero current over VDD) and output resistance
   // of a stage, from the segment nearest its zero crossing.
-  function automatic real stage_gain(input integer stage);
-    integer points;
-    real h0, h1, i0, i1;
-    points = stage == 1 ? stage1_points : stage2_points;
-    h0 = stage == 1 ? stage1_headroom[points - 1] : stage2_headroom[points - 1];
-    h1 = stage == 1 ? stage1_headroom[points] : stage2_headroom[points];
-    i0 = stage == 1 ? stage1_current[points - 1] : stage2_current[points - 1];
-    i1 = stage == 1 ? stage1_current[points] : stage2_current[points];
-    return (h0 - i0 * (h1 - h0) / (i1 - i0)) / vdd;
-  endfunction
-
   function automatic real stage_resistance(input integer stage);
-    integer points;
-    points = stage == 1 ? stage1_points : stage2_points;
-    if (stage == 1)
-      return (stage1_headroom[points] - stage1_headroom[points - 1])
-           / (stage1_current[points - 1] - stage1_current[points]);
-    return (stage2_headroom[points] - stage2_headroom[points - 1])
-         / (stage2_current[points - 1] - stage2_current[points]);
+    integer last;
+    last = curve_points[stage];
+    return (headroom_point[stage][last] - headroom_point[stage][last - 1])
+         / (current_point[stage][last - 1] - current_point[stage][last]);
   endfunction
 
-  // Pump output current of one transfer at VBIAS. OUT1 is fed by stage 1 once
-  // joined, else by its hold to VDD, and drained by stage 2's output current and
-  // input loss. Joined, its effective capacitance (reservoir and flying
-  // capacitors) is charged by the difference over the half, solved backwards
-  // in time by bisection so that a small capacitance stays stable. The hold
-  // settles OUT1 within the half.
+  function automatic real stage_gain(input integer stage);
+    integer last;
+    last = curve_points[stage];
+    return (headroom_point[stage][last - 1] + current_point[stage][last - 1] * stage_resistance(stage)) / vdd;
+  endfunction
+
+  // OUT1 is fed by stage 1 once it pumps, else by its hold to VDD (the park, and
+  // the doubler), and drained by stage 2's output current and input loss. While
+  // stage 1 pumps, OUT1's effective capacitance (reservoir and flying capacitors)
+  // takes the difference over the half.
+  function automatic real out1_feed(input real node, input logic stage1_on);
+    return stage1_on ? stage_current(1, node - vdd) : (vdd - node) / out1_hold_resistance;
+  endfunction
+
+  function automatic real out1_drain(input real node, input real output_voltage, input logic stage1_on,
+                                     input real seconds);
+    return stage_current(2, output_voltage - node) + input_loss[2]
+         + (stage1_on ? out1_capacitance * (node - out1) / seconds : 0.0);
+  endfunction
+
+  // Pump output current of one transfer at VBIAS, with OUT1 (middle) where its
+  // feed meets its drain. The balance is solved backwards in time by bisection,
+  // so that a small capacitance stays stable, and the hold settles OUT1 within the half.
   real middle;                          // OUT1 after the transfer
 
   function automatic real pump_current(input real output_voltage, input logic stage1_on,
                                        input real seconds);
-    real low, high, feed, drain;
+    real low, high;
     integer step;
     low = vdd - 1.0;
     high = output_voltage + 1.0;
     for (step = 0; step < 40; step = step + 1) begin
       middle = 0.5 * (low + high);
-      feed = stage1_on ? stage_current(1, middle - vdd) : (vdd - middle) / out1_hold_resistance;
-      drain = stage_current(2, output_voltage - middle) + stage2_input_loss;
-      if (stage1_on)
-        drain = drain + out1_capacitance * (middle - out1) / seconds;
-      if (feed > drain)
+      if (out1_feed(middle, stage1_on) > out1_drain(middle, output_voltage, stage1_on, seconds))
         low = middle;
       else
         high = middle;
@@ -251,18 +311,21 @@ module nesvolt_model (
     return stage_current(2, output_voltage - middle);
   endfunction
 
-  // Supply charge of a cycle: stage 1's input (or stage 2's through the OUT1 hold
-  // while stage 1 is parked), the plates of each pumping stage and the idle blocks.
+  // Supply charge of a cycle. Every pumping stage draws the charge that it passes
+  // on once at its input and once at its plates, with its losses. While stage 1
+  // is parked, stage 2's input is drawn from VDD through the OUT1 hold.
   function automatic real supply_charge(input real charge, input real seconds, input logic pumped,
                                         input logic stage1_on);
-    real total;
-    total = idle_current * seconds;
-    if (pumped && stage1_on)
-      total = total + 3.0 * charge
-            + seconds * (stage1_input_loss + 2.0 * stage2_input_loss + stage1_supply_loss + stage2_supply_loss);
-    else if (pumped)
-      total = total + 2.0 * charge + seconds * (stage2_input_loss + stage2_supply_loss);
-    return total;
+    real stage2_input, stage2_plates, stage1_input, stage1_plates;
+    stage2_input = charge + input_loss[2] * seconds;
+    stage2_plates = charge + supply_loss[2] * seconds;
+    stage1_input = stage2_input + input_loss[1] * seconds;
+    stage1_plates = stage2_input + supply_loss[1] * seconds;
+    if (!pumped)
+      return idle_current * seconds;
+    if (stage1_on)
+      return idle_current * seconds + stage1_input + stage1_plates + stage2_plates;
+    return idle_current * seconds + stage2_input + stage2_plates;
   endfunction
 
   // ENABLE SEQUENCING
@@ -281,6 +344,7 @@ module nesvolt_model (
     engaged = 1'b1;
     released = 1'b0;
     started = 1'b0;
+    park_done = 1'b0;
     joined = 1'b0;
     pump_cycle = 1'b0;
     cycle = -1;
@@ -308,6 +372,7 @@ module nesvolt_model (
       released = 1'b1;
       engaged = 1'b0;
       started = CLK === 1'b0;
+      park_done = 1'b0;
       joined = 1'b0;
       pump_cycle = 1'b0;
       cycle = -1;
@@ -357,6 +422,7 @@ module nesvolt_model (
       period = $realtime - last_rise;
     last_rise = $realtime;
     if (released && started) begin
+      check_level();
       cycle = cycle + 1;
       pump_cycle = RUN;
       stage1_on = joined;
@@ -365,7 +431,7 @@ module nesvolt_model (
       // VBIAS droops unpumped from the release to the first cycle.
       vbias_start = vbias_end;
       if ($realtime > update_time)
-        vbias_start = vbias_end - (external_load() + vbias_end / divider_resistance)
+        vbias_start = vbias_end - (external_load() + divider_current(vbias_end))
                     * ($realtime - update_time) * 1e-9 / output_capacitance;
       update_time = $realtime + period;
 
@@ -375,14 +441,14 @@ module nesvolt_model (
         out1 = middle;
       end
       high = vbias_start + first_step;
-      vbias_half = high - (external_load() + high / divider_resistance) * seconds / output_capacitance;
+      vbias_half = high - (external_load() + divider_current(high)) * seconds / output_capacitance;
       second_step = 0.0;
       if (pump_cycle) begin
         second_step = pump_current(vbias_half, stage1_on, seconds) * seconds / output_capacitance;
         out1 = middle;
       end
       vbias_end = vbias_half + second_step
-                - (external_load() + (vbias_half + second_step) / divider_resistance) * seconds / output_capacitance;
+                - (external_load() + divider_current(vbias_half + second_step)) * seconds / output_capacitance;
 
       // Under a load the pump cannot carry, the junctions of stage 2's switches
       // conduct from OUT1 once VBIAS is a diode below VDD, so it stops there.
@@ -414,12 +480,16 @@ module nesvolt_model (
     end
   end
 
+  // Stage 1 joins once its park count has run out, except in the doubler, where
+  // it stays parked with OUT1 held at VDD.
   always @(negedge CLK) begin : cycle_middle
     if (released) begin
       if (started && cycle >= 0) begin
+        check_level();
         RUN = vbias_half < trip_point();
         if (cycle + 1 >= park_cycles)
-          joined = 1'b1;
+          park_done = 1'b1;
+        joined = park_done && !doubler();
         vbias = vbias_half + second_step;
       end
       started = 1'b1;
@@ -501,20 +571,25 @@ module nesvolt_model (
         settle = t0 + (t1 - t0) * (band_edge - mean_before) / (mean_after - mean_before);
         $display("nesvolt_model: window from %.4f us to %.4f us holds %0d pulses and %0d skipped cycles",
                  window_start * 1e-3, window_stop * 1e-3, pulses, skips);
+        if (doubler())
+          $display("nesvolt_model: level %b, stage 2 alone as a doubler", LEVEL);
+        else
+          $display("nesvolt_model: level %b, both stages as a tripler", LEVEL);
         $display("startup_us = %.6g", (settle - enable_time) * 1e-3);
         $display("vbias_mean_v = %.6g", mean);
         $display("ripple_mv = %.6g", ripple * 1e3);
         $display("idd_ua = %.6g", supply / ((window_stop - window_start) * 1e-9) * 1e6);
         $display("efficiency_pct = %.6g", 100.0 * (delivered + stored) / (supply * vdd));
-        if (stage1_current[stage1_points] > 0)
+        if (current_point[1][curve_points[1]] > 0)
           $display("nesvolt_model: stage 1 gain and resistance are extended beyond its last point");
-        if (stage2_current[stage2_points] > 0)
+        if (current_point[2][curve_points[2]] > 0)
           $display("nesvolt_model: stage 2 gain and resistance are extended beyond its last point");
         $display("stage1_gain = %.6g", stage_gain(1));
         $display("stage1_resistance_ohm = %.6g", stage_resistance(1));
         $display("stage2_gain = %.6g", stage_gain(2));
         $display("stage2_resistance_ohm = %.6g", stage_resistance(2));
-        $display("trip_point_v = %.6g", trip_point());
+        if (!$isunknown(LEVEL) && level_given[LEVEL])
+          $display("trip_point_v = %.6g", trip_point());
       end
     end
   end

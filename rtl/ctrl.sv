@@ -1,4 +1,4 @@
-// Nesvolt controller: pump release, ready flag and the start-up count of the test mode.
+// Nesvolt controller: pump release, output level, ready flag and the start-up count of the test mode.
 module ctrl (
   input  logic       CLK,      // CLKCTRL, the gated clock from clkgen
   input  logic       EN,
@@ -9,11 +9,13 @@ module ctrl (
   output logic       PUMP_EN,
   output logic       LOAD_EN,
   output logic       READY,
-  output logic [7:0] COUNT
+  output logic [7:0] COUNT,
+  input  logic [1:0] SEL,
+  output logic [1:0] LEVEL     // SEL as taken at the release, read only while released
 );
 
   // CLEAR
-  // The four synchronisers are released straight from the clear, because their
+  // The five synchronisers are released straight from the clear, because their
   // first stages may resolve late by design. Every other flop waits for active,
   // which is released on a clock edge and timed for recovery and removal.
   logic       clear_n;
@@ -34,16 +36,19 @@ module ctrl (
   logic [1:0] enable_sync;
   logic [1:0] test_sync;
   logic [1:0] held_sync;
+  logic [3:0] select_sync;  // SEL, first stage in [1:0]
 
   always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n) begin
       enable_sync <= '0;
       test_sync   <= '0;
       held_sync   <= '0;
+      select_sync <= '0;
     end else begin
       enable_sync <= {enable_sync[0], EN};
       test_sync   <= {test_sync[0], TEST};
       held_sync   <= {held_sync[0], HELD} & {2{~PUMP_EN}};
+      select_sync <= {select_sync[1:0], SEL};
     end
 
   // MODE
@@ -88,6 +93,20 @@ module ctrl (
       if (LOAD_EN & PUMP_EN & ~READY & (COUNT != 8'd255))
         COUNT <= COUNT + 8'd1;
     end
+
+  // OUTPUT LEVEL
+  // LEVEL follows the synchronised SEL up to the edge that raises PUMP_EN and holds
+  // until the next disable or restart. The clock gate ignores SEL, because READY is
+  // low whenever PUMP_EN is. A code is loaded only while both synchroniser stages
+  // agree, because the two bits resolve apart and a change of both could otherwise
+  // hand the release a code that SEL never had.
+  logic select_steady;
+
+  assign select_steady = select_sync[3:2] == select_sync[1:0];
+
+  always_ff @(posedge gated_clock or negedge active)
+    if (!active)                       LEVEL <= '0;
+    else if (!PUMP_EN & select_steady) LEVEL <= select_sync[3:2];
 
   // CLOCK GATE
   // Once READY is set and no restart is pending, every flop holds its value and

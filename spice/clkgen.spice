@@ -163,7 +163,7 @@ Xdamp_higha2 HIGHA_N VSS clkgen_damper l=0.5
 Xdamp_highb2 HIGHB_N VSS clkgen_damper l=0.5
 .ends clkgen_phases
 
-.subckt clkgen VDD VSS CLK EN TEST PUMP_EN RUN CKCMP ENABLE HELD CLKCTRL RELV RELV_N RELS RELS_N REL1 REL1_N CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2
+.subckt clkgen VDD VSS CLK EN TEST PUMP_EN RUN CKCMP ENABLE HELD CLKCTRL RELV RELV_N RELS RELS_N REL1 REL1_N CK1_1 CK2_1 CKA_1 CKB_1 CK1_2 CK2_2 CKA_2 CKB_2 LEVEL1 LEVEL0
 
 * CLOCK INPUT
 Xclock CLK clock_n VDD VSS clkgen_inverter wn=0.65 wp=1.3   $ about 10 fF of latch and gate inputs
@@ -197,13 +197,15 @@ Xheld PUMP_EN RELS HELD VDD VSS clkgen_nor   $ minimum
 Cwire_held HELD VSS 5f
 
 * STAGE 1 PARK
-* OUT1 stays held and stage 1 idle for about 18 cycles after release.
+* OUT1 stays held and stage 1 idle for about 18 cycles after release. At 3.0 and
+* 2.7 V (LEVEL1 high) the park lasts until the disable, so stage 2 pumps alone
+* from OUT1 at VDD as a doubler.
 XPPARK park_r RELV_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ switch only
 XRPARK park_r park VSS sky130_fd_pr__res_high_po_0p35 l=980   $ 1 Mohm, with 0.7 pF about 360 ns to the inverter threshold
 XCPARK park VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.7 pF
 XNPARK park RELV_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1   $ empties 0.7 pF within a few ns on disable
 Xpark_n park parked VDD VSS clkgen_inverter nlen=1 plen=1   $ long channels against the crowbar of the slow ramp
-Xpark_done parked joinable VDD VSS clkgen_inverter   $ minimum
+Xpark_done parked LEVEL1 joinable VDD VSS clkgen_nor   $ minimum
 
 * OUT1 is released with the other stage holds and not while stage 1 is parked.
 Xrel1_n RELV_N joinable RELS REL1_N VDD VSS clkgen_oai wn=1 wp=2   $ holds REL1_N against the release routes beside it in the core

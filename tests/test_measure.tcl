@@ -11,12 +11,21 @@ set startup_energy_in [expr {1.8 * 220.8e-12}]
 
 test "startup figures of the start-up case" {
     set values [figures [run_tool measure.tcl [list startup -cload 101e-12 -dir [file join $cases startup]]]]
-    expect_figures $values {startup_us vbias_mean_v ripple_mv efficiency_pct idd_ua}
+    expect_figures $values {startup_us vbias_mean_v ripple_mv efficiency_pct idd_ua pumped_pct}
     expect_figure $values startup_us [expr {(1011.8378378 - 50.5) / 1000}] 1e-5
     expect_figure $values vbias_mean_v [expr {1734.6 / 480}] 1e-5
     expect_figure $values ripple_mv 120 1e-3
     expect_figure $values efficiency_pct [expr {100 * ($startup_energy_out + $startup_stored) / $startup_energy_in}] 1e-3
     expect_figure $values idd_ua 460 1e-3
+}
+
+# Its window runs from cycle 59 to cycle 83 and pumps cycles 59, 60, 67, 68, 75
+# and 76, and the regulation case's from cycle 8 to 24 pumps 8 to 10 and 16 to 18.
+test "pumped share of the start-up and regulation cases" {
+    set values [figures [run_tool measure.tcl [list startup -cload 101e-12 -dir [file join $cases startup]]]]
+    expect_figure $values pumped_pct 25 1e-6
+    set values [figures [run_tool measure.tcl [list regulation -dir [file join $cases regulation]]]]
+    expect_figure $values pumped_pct 37.5 1e-6
 }
 
 test "startup reads its run folder from SIGNOFF_DIR" {
@@ -32,7 +41,7 @@ test "stored energy follows the capacitance given" {
 
 test "regulation figures of the start-up case" {
     set values [figures [run_tool measure.tcl [list regulation -dir [file join $cases startup]]]]
-    expect_figures $values {vbias_mean_v ripple_mv}
+    expect_figures $values {vbias_mean_v ripple_mv pumped_pct}
     expect_figure $values vbias_mean_v [expr {1734.6 / 480}] 1e-5
     expect_figure $values ripple_mv 120 1e-3
 }

@@ -185,6 +185,7 @@ switch -- $mode {
         puts [format "ripple_mv = %.6g" [expr {$ripple * 1e3}]]
         puts [format "efficiency_pct = %.6g" $efficiency]
         puts [format "idd_ua = %.6g" $idd]
+        puts [format "pumped_pct = %.6g" [pumped_share $window]]
     }
     restart {
         # The last enable edge is the re-enable, and it must follow a disable.
@@ -222,6 +223,7 @@ switch -- $mode {
         window_note $window
         puts [format "vbias_mean_v = %.6g" $average]
         puts [format "ripple_mv = %.6g" [expr {$ripple * 1e3}]]
+        puts [format "pumped_pct = %.6g" [pumped_share $window]]
     }
     off {
         set enable_falls [crossings $data(en) $enable_level $enable_band fall]

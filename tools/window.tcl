@@ -278,6 +278,13 @@ proc regulated_window {reference} {
     return [list $start $stop $pulses $skips]
 }
 
+# Share of the window's cycles that were pumped. Its complement is the loop's
+# headroom in charge a pumped cycle.
+proc pumped_share {window} {
+    lassign $window start stop pulses skips
+    return [expr {100.0 * $pulses / ($pulses + $skips)}]
+}
+
 proc window_note {window} {
     lassign $window start stop pulses skips
     puts "window from [us $start] us to [us $stop] us holds $pulses regulated pulses and $skips skipped cycles"

@@ -8,6 +8,7 @@ module ctrl_tb;
   logic       EN;
   logic       TEST;
   logic       RST_N;
+  logic [1:0] SEL;
   logic       clock_running = 1'b1;
   wire        CLKCTRL;
   wire        RUN;
@@ -16,16 +17,17 @@ module ctrl_tb;
   wire        LOAD_EN;
   wire        READY;
   wire  [7:0] COUNT;
+  wire  [1:0] LEVEL;
 
   always #10 if (clock_running) CLK = ~CLK;
 
   ctrl dut (
     .CLK(CLKCTRL), .EN(EN), .TEST(TEST), .RST_N(RST_N), .RUN(RUN), .HELD(HELD),
-    .PUMP_EN(PUMP_EN), .LOAD_EN(LOAD_EN), .READY(READY), .COUNT(COUNT)
+    .PUMP_EN(PUMP_EN), .LOAD_EN(LOAD_EN), .READY(READY), .COUNT(COUNT), .SEL(SEL), .LEVEL(LEVEL)
   );
 
   nesvolt_model model (
-    .CLK(CLK), .EN(EN), .TEST(TEST), .PUMP_EN(PUMP_EN), .LOAD_EN(LOAD_EN),
+    .CLK(CLK), .EN(EN), .TEST(TEST), .PUMP_EN(PUMP_EN), .LOAD_EN(LOAD_EN), .LEVEL(LEVEL),
     .CLKCTRL(CLKCTRL), .RUN(RUN), .HELD(HELD)
   );
 
@@ -47,19 +49,19 @@ module ctrl_tb;
   logic watch_unknowns = 1'b0;
 
   function automatic logic outputs_unknown();
-    return (^{PUMP_EN, LOAD_EN, READY, COUNT}) === 1'bx;
+    return (^{PUMP_EN, LOAD_EN, READY, COUNT, LEVEL}) === 1'bx;
   endfunction
 
   task automatic note_unknowns();
     if (outputs_unknown()) begin
       unknown_outputs = unknown_outputs + 1;
       if (unknown_outputs <= 5)
-        $display("UNKNOWN %s at %0.1f ns: PUMP_EN %b LOAD_EN %b READY %b COUNT %b",
-                 case_name, $realtime, PUMP_EN, LOAD_EN, READY, COUNT);
+        $display("UNKNOWN %s at %0.1f ns: PUMP_EN %b LOAD_EN %b READY %b COUNT %b LEVEL %b",
+                 case_name, $realtime, PUMP_EN, LOAD_EN, READY, COUNT, LEVEL);
     end
   endtask
 
-  always @(PUMP_EN or LOAD_EN or READY or COUNT or CLK)
+  always @(PUMP_EN or LOAD_EN or READY or COUNT or LEVEL or CLK)
     if (watch_unknowns)
       note_unknowns();
 
@@ -74,6 +76,26 @@ module ctrl_tb;
   always @(posedge READY) begin
     ready_rise = $realtime;
     ready_vbias = model.vbias;
+  end
+
+  // LEVEL AT THE RELEASE
+  // LEVEL is loaded at the edge that raises PUMP_EN, so it is read just after that
+  // edge, and a change at any later time while PUMP_EN is high counts as a move.
+  logic [1:0] release_level = 2'b00;
+  integer     level_moves = 0;
+  real        level_volts [0:3] = '{3.6, 3.3, 3.0, 2.7};  // V for each SEL code
+
+  always @(posedge PUMP_EN) begin
+    #0.05;
+    release_level = LEVEL;
+  end
+
+  always @(LEVEL) begin : level_watch
+    realtime changed;
+    changed = $realtime;
+    #0.01;
+    if (PUMP_EN === 1'b1 && changed > pump_rise)
+      level_moves = level_moves + 1;
   end
 
   // REFERENCE SKIP
@@ -123,16 +145,16 @@ module ctrl_tb;
 
   always @(posedge dut.gated_clock) gated_edges = gated_edges + 1;
 
-  function automatic logic [28:0] flops();
-    return {dut.release_sync, dut.enable_sync, dut.test_sync, dut.held_sync, dut.decided,
-            PUMP_EN, LOAD_EN, READY, COUNT};
+  function automatic logic [34:0] flops();
+    return {dut.release_sync, dut.enable_sync, dut.test_sync, dut.held_sync, dut.select_sync,
+            dut.decided, PUMP_EN, LOAD_EN, READY, COUNT, LEVEL};
   endfunction
 
   // Counts the edges of ctrl's own clock over a count of CLK periods. With
   // none expected, every flop must also hold.
   task automatic check_gated_edges(input integer periods, input integer expected, input string what);
     integer edges_before;
-    logic [28:0] held_state;
+    logic [34:0] held_state;
     edges_before = gated_edges;
     held_state = flops();
     cycles(periods);
@@ -169,9 +191,9 @@ module ctrl_tb;
 
   // CHECK GROUPS
   task automatic check_clear(input string what);
-    check({PUMP_EN, LOAD_EN, READY, COUNT} === 11'd0, {what, ": every output low"});
-    check({dut.release_sync, dut.enable_sync, dut.test_sync, dut.held_sync, dut.decided} === 9'd0,
-          {what, ": every flop clear"});
+    check({PUMP_EN, LOAD_EN, READY, COUNT, LEVEL} === 13'd0, {what, ": every output low"});
+    check({dut.release_sync, dut.enable_sync, dut.test_sync, dut.held_sync, dut.select_sync,
+           dut.decided} === 13'd0, {what, ": every flop clear"});
   endtask
 
   // Normal start: PUMP_EN within three periods of EN or of HELD, READY at the reference skip.
@@ -185,7 +207,8 @@ module ctrl_tb;
     check(READY === 1'b1 && reference_count > 0 && ready_rise == reference_time,
           $sformatf("READY at the first skip (edge %0d, ready %0.1f ns, skip %0.1f ns)",
                     reference_count, ready_rise, reference_time));
-    check(ready_vbias >= 3.42, $sformatf("VBIAS %0.3f V at READY", ready_vbias));
+    check(ready_vbias >= 0.95 * level_volts[release_level],
+          $sformatf("VBIAS %0.3f V at READY, level %0d", ready_vbias, release_level));
     check(LOAD_EN === 1'b0 && COUNT === 8'd0, "no load and no count in normal mode");
     edges = reference_count;
   endtask
@@ -237,6 +260,7 @@ module ctrl_tb;
     case_name = "reset with unknown inputs";
     EN = 1'bx;
     TEST = 1'bx;
+    SEL = 2'bxx;
     RST_N = 1'b0;
     force dut.CLK = 1'bx;
     force dut.RUN = 1'bx;
@@ -247,12 +271,13 @@ module ctrl_tb;
       note_unknowns();
       #1;
     end
-    check({PUMP_EN, LOAD_EN, READY, COUNT} === 11'd0, "outputs low in reset");
+    check({PUMP_EN, LOAD_EN, READY, COUNT, LEVEL} === 13'd0, "outputs low in reset");
     release dut.CLK;
     release dut.RUN;
     release dut.HELD;
     EN = 1'b0;
     TEST = 1'b0;
+    SEL = 2'b00;
     cycles(3);
     RST_N = 1'b1;
     repeat (100) begin
@@ -477,6 +502,164 @@ module ctrl_tb;
 
   endtask
 
+  // OUTPUT LEVEL
+  task automatic level_cases();
+    integer code;
+
+    // EVERY CODE
+    // SEL changes with EN, the latest change that a release from rest still takes.
+    for (code = 3; code >= 0; code = code - 1) begin
+      case_name = $sformatf("level %0d from rest", code);
+      at_phase(5.0);
+      enable_time = $realtime;
+      SEL = code;
+      EN = 1'b1;
+      check_normal_start(enable_time, edges);
+      check(release_level === code && LEVEL === code,
+            $sformatf("LEVEL %0d at the release and %0d at READY, SEL %0d", release_level, LEVEL, code));
+      EN = 1'b0;
+      #0.1;
+      check_clear("disable");
+      rest();
+    end
+
+    // SEL CHANGED WHILE ENABLED
+    case_name = "SEL changed while enabled";
+    enable_time = $realtime;
+    SEL = 2'd1;
+    EN = 1'b1;
+    `AWAIT(PUMP_EN, 60);
+    check(release_level === 2'd1, $sformatf("LEVEL %0d at the release, SEL 1", release_level));
+    cycles(5);
+    SEL = 2'd2;
+    cycles(3);
+    #0.1;
+    check(dut.select_sync[3:2] === 2'd2 && LEVEL === 2'd1, "SEL synchronised in the start-up, LEVEL held");
+    check_normal_start(enable_time, edges);
+    at_phase(7.0);
+    SEL = 2'd3;
+    check_gated_edges(20, 0, "SEL changed after READY");
+    check(LEVEL === 2'd1, "LEVEL held after READY");
+    EN = 1'b0;
+    #0.1;
+    check_clear("disable");
+    rest();
+    enable_time = $realtime;
+    EN = 1'b1;
+    check_normal_start(enable_time, edges);
+    check(release_level === 2'd3, $sformatf("LEVEL %0d at the next enable, SEL 3", release_level));
+    rest();
+
+    // SEL CHANGED WHILE DISABLED
+    // ctrl has no clock and is cleared, so only the last code counts.
+    case_name = "SEL changed while disabled";
+    SEL = 2'd2;
+    cycles(4);
+    SEL = 2'd3;
+    cycles(4);
+    SEL = 2'd1;
+    check({LEVEL, dut.select_sync} === 6'd0, "LEVEL and its synchroniser clear while disabled");
+    cycles(4);
+    at_phase(11.0);
+    enable_time = $realtime;
+    EN = 1'b1;
+    check_normal_start(enable_time, edges);
+    check(release_level === 2'd1, $sformatf("LEVEL %0d at the release, SEL 1", release_level));
+    rest();
+
+    // SEL CHANGED BETWEEN A RE-ENABLE AND ITS RELEASE
+    // The release waits for the discharge, and SEL changes about 250 ns ahead of it.
+    case_name = "SEL changed during the discharge";
+    SEL = 2'd0;
+    EN = 1'b1;
+    `AWAIT(READY, 300);
+    at_phase(3.0);
+    EN = 1'b0;
+    #50;
+    enable_time = $realtime;
+    EN = 1'b1;
+    cycles(2);
+    check(PUMP_EN === 1'b0 && HELD === 1'b0, "release waiting for the discharge");
+    SEL = 2'd2;
+    check_normal_start(enable_time, edges);
+    check(release_level === 2'd2, $sformatf("LEVEL %0d at the release, SEL 2", release_level));
+    rest();
+
+    // SEL BITS RESOLVED APART
+    // The first stage is left at 11 for one edge, as when SEL goes from 01 to 10 and
+    // only bit 1 resolves new, and that mixed code must never reach LEVEL.
+    case_name = "SEL bits resolved apart";
+    SEL = 2'd1;
+    EN = 1'b1;
+    `AWAIT(READY, 300);
+    at_phase(3.0);
+    EN = 1'b0;
+    #50;
+    enable_time = $realtime;
+    EN = 1'b1;
+    cycles(4);
+    #0.1;
+    check(PUMP_EN === 1'b0 && LEVEL === 2'd1, "LEVEL 1 while the release waits");
+    at_phase(2.0);
+    SEL = 2'd2;
+    @(posedge CLK);
+    #0.1;
+    force dut.select_sync = {dut.select_sync[3:2], 2'b11};
+    #0.1;
+    release dut.select_sync;
+    repeat (3) begin
+      @(posedge CLK);
+      #0.1;
+      check(LEVEL !== 2'd3, "no mixed code on LEVEL");
+    end
+    check(LEVEL === 2'd2, $sformatf("LEVEL %0d once both stages agree, SEL 2", LEVEL));
+    check_normal_start(enable_time, edges);
+    check(release_level === 2'd2, $sformatf("LEVEL %0d at the release, SEL 2", release_level));
+    rest();
+
+    // TEST MODE
+    // SEL changes after READY in normal mode and again while the test waits for the
+    // discharge, then during the count, which must still meet the reference skip.
+    case_name = "SEL changed before the count";
+    SEL = 2'd0;
+    EN = 1'b1;
+    `AWAIT(READY, 300);
+    SEL = 2'd3;
+    check_gated_edges(10, 0, "SEL changed after READY");
+    at_phase(4.0);
+    enable_time = $realtime;
+    TEST = 1'b1;
+    cycles(6);
+    check(PUMP_EN === 1'b0 && HELD === 1'b0, "pump stopped for the test");
+    SEL = 2'd1;
+    check_test(enable_time, count);
+    check(release_level === 2'd1 && LEVEL === 2'd1,
+          $sformatf("LEVEL %0d at the test's release and %0d at READY, SEL 1", release_level, LEVEL));
+    rest();
+
+    case_name = "SEL changed during the count";
+    SEL = 2'd2;
+    TEST = 1'b1;
+    `AWAIT(PUMP_EN, 80);
+    check(release_level === 2'd2, $sformatf("LEVEL %0d at the test's release, SEL 2", release_level));
+    cycles(4);
+    SEL = 2'd0;
+    `AWAIT(READY, 300);
+    check(READY === 1'b1 && COUNT == reference_count && LEVEL === 2'd2,
+          $sformatf("COUNT %0d against the reference %0d, LEVEL %0d", COUNT, reference_count, LEVEL));
+    at_phase(12.0);
+    TEST = 1'b0;
+    #20;
+    TEST = 1'b1;
+    check(LEVEL === 2'd0, "LEVEL cleared between the tests");
+    check_test($realtime, count);
+    check(release_level === 2'd0, $sformatf("LEVEL %0d at the next test's release, SEL 0", release_level));
+    rest();
+
+    SEL = 2'd0;
+    check(level_moves == 0, $sformatf("LEVEL moved %0d times while PUMP_EN was high", level_moves));
+  endtask
+
   // SATURATION
   // Run apart with a load the pump cannot carry, so RUN never falls.
   task automatic saturation_cases();
@@ -507,8 +690,10 @@ module ctrl_tb;
     reset_cases();
     if ($test$plusargs("saturation"))
       saturation_cases();
-    else
+    else begin
       main_cases();
+      level_cases();
+    end
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);

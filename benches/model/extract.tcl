@@ -181,16 +181,53 @@ proc extract_park {path vdd} {
     return [dict create join $join park_cycles $cycles]
 }
 
+# PARK RUN AT THE LEVEL
+# At a level other than 00 the park run ends at twice the park of level 00, from
+# the release at 100.1 ns. Stage 1 joins there as it does at level 00, or else it
+# stays parked and stage 2 pumps alone (the doubler).
+proc level_park_stop {join} {
+    return [expr {2.0 * $join - 100.1e-9}]
+}
+
+proc extract_level_park {path vdd join} {
+    set wave [read_wave $path {v(ck1_1) v(ck1_2)}]
+    set times [dict get $wave time]
+    set half [expr {$vdd / 2.0}]
+    set stage1_rises [wave_crossings $times [dict get $wave v(ck1_1)] $half rise]
+    if {[llength $stage1_rises] > 0} {
+        set level_join [lindex $stage1_rises 0]
+        if {abs($level_join - $join) > 10e-9} {
+            extract_fail [format "stage 1 joins at %.1f ns at this level and at %.1f ns at level 00" \
+                [expr {$level_join * 1e9}] [expr {$join * 1e9}]]
+        }
+        return [dict create doubler 0]
+    }
+    set stop [level_park_stop $join]
+    if {[lindex $times end] < $stop - 1e-9} {
+        extract_fail [format "the level's park record ends at %.1f ns, before %.1f ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+    set stage2_rises [wave_crossings $times [dict get $wave v(ck1_2)] $half rise]
+    set cycles [expr {int(($stop - 120e-9) / 20e-9)}]
+    if {[llength $stage2_rises] < $cycles - 2} {
+        extract_fail "stage 2 pumps [llength $stage2_rises] cycles of about $cycles while stage 1 stays parked"
+    }
+    return [dict create doubler 1]
+}
+
 # PUMP RUN SCHEDULE
 # Times of the pump run, from the park run's join (EN at 100.1 ns, a 20 ns clock).
 # Each stage 2 level lasts 60 ns and is measured over its last two cycles; the
 # tripler is first measured 100 ns after the join, so OUT1 has settled, and each
 # tripler level lasts 80 ns. RUN then falls for the idle window, and EN for the discharge.
-set pump_park_levels {1.9 2.3 2.7 3.1 3.4}
+# Stage 2's levels stand above VDD, so that they span its curve at every corner, and
+# the tripler's bracket the regulated outputs of the tripler's three levels.
+set pump_park_headrooms {0.1 0.5 0.9 1.3 1.6}
 set pump_tripler_levels {2.7 3.1 3.5 3.9}
 
-proc pump_schedule {join} {
-    global pump_park_levels pump_tripler_levels
+proc pump_schedule {join vdd} {
+    global pump_park_headrooms pump_tripler_levels
+    set pump_park_levels [lmap headroom $pump_park_headrooms {expr {$vdd + $headroom}}]
     set period 20e-9
     set points [list 130e-9 [lindex $pump_park_levels 0]]
     set park_windows {}
@@ -353,14 +390,18 @@ proc extract_pump {path vdd schedule} {
 }
 
 # TRIP RUN
-# The ratio comes from the fixed output before the ramp, the trip point from the
-# decisions during the ramp (at each falling clock edge, RUN read 8 ns later).
-set trip_ratio_window {200e-9 300e-9}
-set trip_ramp {300e-9 1500e-9}
+# The ratio comes from the fixed output before the ramp, once TAP has settled, and
+# the trip point from the decisions during the ramp (at each falling clock edge, RUN
+# read 8 ns later). The settling is how far the ratio stands above its settled value
+# over the clock period from 40 ns after the release at 50 ns, which shows a
+# compensation off its resistor ratio.
+set trip_ratio_window {1100e-9 1300e-9}
+set trip_ramp {1300e-9 2500e-9}
+set trip_settling_window {90e-9 110e-9}
 set trip_sample_delay 8e-9
 
 proc extract_trip {path vdd vref} {
-    global trip_ratio_window trip_ramp trip_sample_delay
+    global trip_ratio_window trip_ramp trip_settling_window trip_sample_delay
     set names {v(ckcmp) v(run) v(tap) v(vbias) i(vbias) i(vload_output) i(vcomparator_supply)}
     set wave [read_wave $path $names]
     set times [dict get $wave time]
@@ -379,6 +420,12 @@ proc extract_trip {path vdd vref} {
         extract_fail "the divider does not conduct (TAP [format %.4g $tap] V)"
     }
     set ratio [expr {$output / $tap}]
+    set early_tap [wave_mean $times $data(v_tap) {*}$trip_settling_window]
+    if {$early_tap <= 0.1} {
+        extract_fail "the divider does not conduct 40 ns after the release (TAP [format %.4g $early_tap] V)"
+    }
+    set early_output [wave_mean $times $data(v_vbias) {*}$trip_settling_window]
+    set settling [expr {100.0 * ($early_output / $early_tap / $ratio - 1.0)}]
 
     # Decisions
     set decisions {}
@@ -408,10 +455,27 @@ proc extract_trip {path vdd vref} {
     set cycles [expr {int(([lindex $trip_ramp 1] - [lindex $trip_ramp 0]) / 20e-9)}]
     return [dict create \
         divider_ratio $ratio divider_resistance [expr {-$output / $current}] \
+        divider_settling_pct $settling \
         comparator_offset [expr {$trip / $ratio - $vref}] trip_point $trip \
         testload_current [expr {-[wave_mean $times $data(i_vload_output) {*}$trip_ratio_window]}] \
         comparator_current [expr {-[wave_mean $times $data(i_vcomparator_supply) \
             [lindex $trip_ramp 0] [expr {[lindex $trip_ramp 0] + $cycles * 20e-9}]]}]]
+}
+
+# OUTPUT LEVEL
+# The SEL code of a run (0 for 3.6 V to 3 for 2.7 V), 0 where none is given.
+proc level_code {sel} {
+    if {$sel eq ""} {
+        return 0
+    }
+    if {![string is double -strict $sel] || $sel != round($sel) || $sel < 0 || $sel > 3} {
+        extract_fail "SEL code '$sel' is not 0, 1, 2 or 3"
+    }
+    return [expr {int(round($sel))}]
+}
+
+proc level_volts {code} {
+    return [expr {3.6 - 0.3 * $code}]
 }
 
 # COMMAND LINE
@@ -443,7 +507,7 @@ proc extract_main {arguments} {
             if {![string is double -strict $join]} {
                 extract_fail "pump needs -join SECONDS from the park run; $usage"
             }
-            set result [extract_pump [file join $folder pump.txt] $vdd [pump_schedule $join]]
+            set result [extract_pump [file join $folder pump.txt] $vdd [pump_schedule $join $vdd]]
         }
         trip {
             set vref [dict get $options -vref]

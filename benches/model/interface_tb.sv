@@ -9,6 +9,7 @@ module interface_tb;
   logic test = 1'b0;
   logic pump_enable = 1'b0;
   logic load_enable = 1'b0;
+  logic [1:0] output_level = 2'b00;
   logic clock_control, run, held;
   integer failures = 0;
   integer checks = 0;
@@ -17,7 +18,7 @@ module interface_tb;
   realtime disable_time, held_time;
 
   nesvolt_model model (
-    .CLK(clock), .EN(enable), .TEST(test), .PUMP_EN(pump_enable), .LOAD_EN(load_enable),
+    .CLK(clock), .EN(enable), .TEST(test), .PUMP_EN(pump_enable), .LOAD_EN(load_enable), .LEVEL(output_level),
     .CLKCTRL(clock_control), .RUN(run), .HELD(held)
   );
 
@@ -115,6 +116,32 @@ module interface_tb;
     check($realtime - disable_time > 0.99 * model.discharge_ns,
           "the release is accepted before the holds engaged");
     check(run === 1'b0, "RUN high at the delayed release");
+
+    // DOUBLER
+    // At 2.7 V stage 1 never joins and OUT1 stays on its hold.
+    @(negedge clock) #1 pump_enable = 1'b0;
+    @(posedge held);
+    output_level = 2'b11;
+    #5 pump_enable = 1'b1;
+    repeat (model.park_cycles + 5) @(posedge clock);
+    #1;
+    check(model.joined === 1'b0, "stage 1 joins at level 11");
+    check(model.out1 < model.vdd && model.out1 > model.vdd - 0.1, "OUT1 leaves its hold at level 11");
+    repeat (200) @(posedge clock);
+    level = model.vbias;
+    check(level > 2.55 && level < 2.8, $sformatf("VBIAS %.3f V at level 11, not regulated near 2.7 V", level));
+
+    // TRIPLER AT 3.3 V
+    @(negedge clock) #1 pump_enable = 1'b0;
+    @(posedge held);
+    output_level = 2'b01;
+    #5 pump_enable = 1'b1;
+    repeat (model.park_cycles + 5) @(posedge clock);
+    #1;
+    check(model.joined === 1'b1, "stage 1 never joins at level 01");
+    repeat (200) @(posedge clock);
+    level = model.vbias;
+    check(level > 3.15 && level < 3.4, $sformatf("VBIAS %.3f V at level 01, not regulated near 3.3 V", level));
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);

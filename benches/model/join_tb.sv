@@ -8,7 +8,7 @@ module join_tb;
   integer cycles, step;
 
   nesvolt_model model (
-    .CLK(1'b0), .EN(1'b0), .TEST(1'b0), .PUMP_EN(1'b0), .LOAD_EN(1'b0),
+    .CLK(1'b0), .EN(1'b0), .TEST(1'b0), .PUMP_EN(1'b0), .LOAD_EN(1'b0), .LEVEL(2'b00),
     .CLKCTRL(clock_control), .RUN(run), .HELD(held)
   );
 

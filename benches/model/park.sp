@@ -16,9 +16,18 @@ Xenable_driver ens 0 0 vbench vbench en sky130_fd_sc_hd__inv_2
 Vrun runs 0 0
 Xrun_driver runs 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 
+* OUTPUT LEVEL
+* The model bench fills in the SEL code of the run and its end. A level at which
+* stage 1 has not joined by the end pumps stage 2 alone.
+.param sel=@SEL@
+Vlevel1 level1s 0 {sel >= 2 ? 0 : vdd}
+Vlevel0 level0s 0 {(sel == 1 || sel == 3) ? 0 : vdd}
+Xlevel1_driver level1s 0 0 vbench vbench level1 sky130_fd_sc_hd__inv_1
+Xlevel0_driver level0s 0 0 vbench vbench level0 sky130_fd_sc_hd__inv_1
+
 * DEVICE UNDER TEST
 Xclkgen vdd 0 clk en 0 en run ckcmp enable held clkctrl relv relv_n rels rels_n rel1 rel1_n
-+ ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 clkgen
++ ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 level1 level0 clkgen
 
 * LOADS
 * Main plates carry a flying capacitor and its wiring, auxiliary plates a gate
@@ -41,9 +50,11 @@ Cload_rels rels 0 10f
 Cload_rels_n rels_n 0 10f
 Cload_rel1 rel1 0 10f
 Cload_rel1_n rel1_n 0 10f
+Cload_level1 level1 0 15f
+Cload_level0 level0 0 15f
 
 * The run stops at stage 1's first plate rise, so a long park costs only its own length.
-.tran 0.1n 4u 0 0.25n
+.tran 0.1n @STOP@ 0 0.25n
 .control
 set num_threads=1
 save v(clk) v(en) v(ck1_1) v(ck1_2)
@@ -52,6 +63,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata park.txt v(clk) v(en) v(ck1_1) v(ck1_2)
+wrdata @RECORD@ v(clk) v(en) v(ck1_1) v(ck1_2)
 .endc
 .end

@@ -28,7 +28,7 @@ Routput output_source vbias 1
 
 * BLOCKS
 Xclkgen vdd_clock 0 clk en 0 en run ckcmp enable held clkctrl relv relv_n rels rels_n rel1 rel1_n
-+ ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 clkgen
++ ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 0 0 clkgen
 Xpump vdd_core 0 ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 relv relv_n rels rels_n rel1 rel1_n vbias pump_core
 
 * WIRE LOADS

@@ -34,6 +34,13 @@ set iload 1e-4
 if {[info exists env(SIGNOFF_ILOAD)] && $env(SIGNOFF_ILOAD) ne ""} {
     set iload $env(SIGNOFF_ILOAD)
 }
+set sel ""
+if {[info exists env(SIGNOFF_SEL)]} {
+    set sel $env(SIGNOFF_SEL)
+}
+if {[catch {level_code $sel} level]} {
+    fail $level
+}
 foreach {name value} [list vdd $vdd vref $vref iload $iload] {
     if {![string is double -strict $value]} {
         fail "$name '$value' is not a number"
@@ -140,28 +147,44 @@ cd $run_dir
 set bench_start [clock milliseconds]
 
 # BLOCK RUNS
-# The park run sets the times of the pump run.
+# The park run sets the times of the pump run. Both run at level 00 whatever the
+# level of the bench, because stage 1 joins at level 00, and the doubler is stage 2
+# in its park. A second park run shows whether stage 1 joins at the level of the
+# bench. The trip run is at the level of the bench.
 set template_dir [file join $root benches model]
-proc template {name} {
+proc template {name substitutions} {
     global template_dir
-    return [split [string trimright [read_text [file join $template_dir $name.sp]]] "\n"]
+    set lines [split [string trimright [read_text [file join $template_dir $name.sp]]] "\n"]
+    return [lmap line $lines {string map $substitutions $line}]
 }
 proc nanoseconds {seconds} {
     return [format %.4fn [expr {$seconds * 1e9}]]
 }
 
-simulate [write_deck park [template park]] park.txt
+simulate [write_deck park [template park {@SEL@ 0 @STOP@ 4u @RECORD@ park.txt}]] park.txt
 if {[catch {extract_park [file join $run_dir park.txt] $vdd} park]} {
     fail $park
 }
-if {[catch {pump_schedule [dict get $park join]} schedule]} {
+set doubler 0
+if {$level != 0} {
+    set stop [nanoseconds [level_park_stop [dict get $park join]]]
+    simulate [write_deck park_level [template park [list @SEL@ $level @STOP@ $stop @RECORD@ park_level.txt]]] \
+        park_level.txt
+    if {[catch {extract_level_park [file join $run_dir park_level.txt] $vdd [dict get $park join]} mode]} {
+        fail $mode
+    }
+    set doubler [dict get $mode doubler]
+}
+note [format "level %d (%.1f V) pumps %s" $level [level_volts $level] \
+    [expr {$doubler ? "stage 2 alone, a doubler" : "both stages, a tripler"}]]
+if {[catch {pump_schedule [dict get $park join] $vdd} schedule]} {
     fail $schedule
 }
 set output {}
 set pairs 0
-foreach {time level} [dict get $schedule output] {
+foreach {time voltage} [dict get $schedule output] {
     append output [expr {$pairs % 4 == 0 ? "\n+ " : " "}] [nanoseconds $time] " " \
-        [expr {$level eq "vdd" ? "{vdd}" : $level}]
+        [expr {$voltage eq "vdd" ? "{vdd}" : [format %.6g $voltage]}]
     incr pairs
 }
 set disable [dict get $schedule disable]
@@ -169,8 +192,8 @@ set idle [dict get $schedule idle_start]
 set substitutions [list @OUTPUT@ $output @DISABLE@ [nanoseconds $disable] \
     @DISABLE_END@ [nanoseconds [expr {$disable + 0.1e-9}]] @IDLE@ [nanoseconds $idle] \
     @IDLE_END@ [nanoseconds [expr {$idle + 0.1e-9}]] @STOP@ [nanoseconds [dict get $schedule stop]]]
-simulate [write_deck pump [lmap line [template pump] {string map $substitutions $line}]] pump.txt
-simulate [write_deck trip [template trip]] trip.txt
+simulate [write_deck pump [template pump $substitutions]] pump.txt
+simulate [write_deck trip [template trip [list @SEL@ $level]]] trip.txt
 if {[catch {extract_pump [file join $run_dir pump.txt] $vdd $schedule} pump]} {
     fail $pump
 }
@@ -179,7 +202,7 @@ if {[catch {extract_trip [file join $run_dir trip.txt] $vdd $vref} trip]} {
 }
 
 # TRANSISTOR START-UP
-# The start-up bench's own circuit and sources, with the step limit of this bench.
+# The start-up bench's own circuit and sources, with the step limit and the level of this bench.
 set lines {}
 set in_control 0
 set tran_found 0
@@ -201,6 +224,8 @@ if {!$tran_found} {
     fail "benches/startup.sp has no .tran line with a step limit"
 }
 set lines [lmap line $lines {regsub {^\.param iload=.*$} $line ".param iload=$iload"}]
+set lines [lsearch -all -inline -not -regexp $lines {^\.param sel=}]
+lappend lines ".param sel=$level"
 lappend lines {.control} {set num_threads=1} \
     {save v(en) v(clk) v(vbias) v(vddpin) i(vsup) i(vload) v(xdut.ck1_2)} {run} \
     {let plate = v(xdut.ck1_2)} {set wr_singlescale} {set wr_vecnames} {option numdgt=7} \
@@ -223,7 +248,11 @@ foreach name {divider_ratio divider_resistance comparator_offset testload_curren
     dict set parameters $name [dict get $trip $name]
 }
 dict set parameters idle_current [expr {[dict get $pump clock_idle_current] + [dict get $trip comparator_current]}]
-proc write_parameters {path parameters pump} {
+
+dict set parameters doubler $doubler
+
+# The level's divider and mode are written at the level of the run, and the model knows no other.
+proc write_parameters {path parameters pump level} {
     set text ""
     foreach stage {1 2} {
         foreach {headroom current} [dict get $pump stage${stage}_curve] {
@@ -231,12 +260,16 @@ proc write_parameters {path parameters pump} {
         }
     }
     dict for {name value} $parameters {
-        append text [format "%s %.8g\n" $name $value]
+        if {$name in {divider_ratio divider_resistance doubler}} {
+            append text [format "%s %d %.8g\n" $name $level $value]
+        } else {
+            append text [format "%s %.8g\n" $name $value]
+        }
     }
     write_text $path $text
 }
 set parameter_file [file join $run_dir model_parameters.txt]
-write_parameters $parameter_file $parameters $pump
+write_parameters $parameter_file $parameters $pump $level
 
 # MODEL
 set model [file join $root model nesvolt_model.sv]
@@ -247,12 +280,12 @@ set fit [tool_figures [run_model [list join.vvp +params=$parameter_file \
     +deficit=[dict get $pump join_deficit] +output=[dict get $pump join_output] \
     +cycles=[dict get $pump join_cycles]]] join_tb]
 dict set parameters out1_capacitance [figure $fit out1_capacitance join_tb]
-write_parameters $parameter_file $parameters $pump
+write_parameters $parameter_file $parameters $pump $level
 
 if {[catch {exec iverilog -g2012 -o startup.vvp $model [file join $template_dir startup_tb.sv] 2>@1} message]} {
     fail "iverilog failed on the start-up bench: $message"
 }
-set figures [tool_figures [run_model [list startup.vvp +params=$parameter_file +iload=$iload]] nesvolt_model]
+set figures [tool_figures [run_model [list startup.vvp +params=$parameter_file +iload=$iload +level=$level]] nesvolt_model]
 
 # FIGURES
 set model_startup [figure $figures startup_us nesvolt_model]
@@ -287,4 +320,6 @@ foreach {name scale label} {
     puts [format "%s = %.6g" $label [expr {[dict get $parameters $name] * $scale}]]
 }
 puts [format "out1_error_mv = %.6g" [dict get $pump out1_error_mv]]
+puts [format "divider_settling_pct = %.6g" [dict get $trip divider_settling_pct]]
+puts "doubler = $doubler"
 note [format "model bench took %.1f s" [expr {([clock milliseconds] - $bench_start) / 1000.0}]]

@@ -19,7 +19,7 @@ Xrun run_src 0 0 vstim vstim run sky130_fd_sc_hd__inv_1
 
 * DEVICE UNDER TEST
 xdut vdd 0 clk en 0 en run ckcmp enable held clkctrl relv relv_n rels rels_n rel1 rel1_n
-+ ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 clkgen
++ ck1_1 ck2_1 cka_1 ckb_1 ck1_2 ck2_2 cka_2 ckb_2 0 0 clkgen
 
 * LOADS
 Cload_ck1_1 ck1_1 0 4.4p
