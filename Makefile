@@ -18,7 +18,7 @@ endif
 
 sim: deps
 	mkdir -p build/sim
-	$(SIGNOFF) sim signoff/nesvolt.toml startup --corner tt --at iload=1e-4 | tee build/sim/startup_tt.txt
+	$(SIGNOFF) sim signoff/nesvolt.toml startup --corner tt --at iload=1e-4 --at sel=0 | tee build/sim/startup_tt.txt
 	gnuplot -e "wave='$$(ls $(STARTUP_RUN)/*/wave.txt | head -n 1)'; out='doc/plots/startup_tt.png'" tools/plot_startup.gp
 
 # TESTS
@@ -196,7 +196,7 @@ load-sweep: build/layout/pump_core.gds
 	done
 
 $(LOAD_SWEEP_DIR)/%.txt:
-	$(SIGNOFF) sim signoff/nesvolt.toml startup --corner tt --at iload=$* --out $(LOAD_SWEEP_DIR)/$* > $@ 2>&1; \
+	$(SIGNOFF) sim signoff/nesvolt.toml startup --corner tt --at iload=$* --at sel=0 --out $(LOAD_SWEEP_DIR)/$* > $@ 2>&1; \
 		echo $$? > $(LOAD_SWEEP_DIR)/$*.status; find $(LOAD_SWEEP_DIR)/$* -name '*.raw' -delete
 
 # NOISE ESTIMATE

@@ -11,6 +11,9 @@ pump cycles while VBIAS is high. A small controller (ctrl) raises READY at the f
 skip and gives the production tester a test mode that switches in an internal 100 uA
 load and counts clock cycles from release to the first skip.
 
+Two inputs, SEL[1:0], choose a lower level of VBIAS for other photodiodes (3.3, 3.0 or
+2.7 V). At 3.0 and 2.7 V stage 1 stays parked and stage 2 pumps alone as a doubler.
+
 While disabled, VBIAS and every stage node are held at VDD, the divider is disconnected
 and only one gate of the clock generator sees CLK, so the macro draws almost nothing.
 
@@ -86,9 +89,13 @@ Pins
      - input
      - VDD logic
      - asynchronous reset of ctrl, active low
+   * - SEL[1:0]
+     - input
+     - VDD logic
+     - output level (00 3.6 V, 01 3.3 V, 10 3.0 V, 11 2.7 V), taken at the release
    * - VBIAS
      - output
-     - 3.6 V
+     - 3.6 V, or the level that SEL chose
      - regulated photodiode bias
    * - READY
      - output
@@ -302,6 +309,120 @@ failures", section "Controller stack nodes in the off bench"). The project's own
 stress_disable_analog gives the analog top without ctrl. While the macro is disabled
 the clock of ctrl is stopped and no ctrl cell moves.
 
+Output level
+------------
+
+SEL[1:0] chooses the level of VBIAS. ctrl takes SEL at the release and holds it until
+the next disable (see "Controller"), and drives the latched level to the divider and the
+clock generator. The divider changes its ratio in the bottom leg, where the string stays
+under about 1.2 V, so the trip point stays at VREF and no switch sees VBIAS. Each lower
+level adds one res_high_po strip under the 3.6 V leg, and a 20 um nfet_01v8 shorts the
+string to VSS below the strips in use. The compensation capacitance from TAP to VSS is a
+fixed part for 2.7 V and three equal steps, each connected by an nfet at its VSS plate,
+so TAP follows fast changes of VBIAS at the level's own ratio. At 3.0 and 2.7 V the
+stage 1 park that holds OUT1 at VDD for the first 360 ns of every start-up stays on, and
+stage 2 pumps alone from VDD as a doubler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 16 30 16
+
+   * - SEL
+     - VBIAS (V)
+     - Trip point (V)
+     - Pumping
+     - Divider current (uA)
+   * - 00
+     - 3.6
+     - 3.557
+     - both stages (tripler)
+     - 5.87
+   * - 01
+     - 3.3
+     - 3.254
+     - both stages (tripler)
+     - 5.13
+   * - 10
+     - 3.0
+     - 2.958
+     - stage 2 alone (doubler)
+     - 4.39
+   * - 11
+     - 2.7
+     - 2.663
+     - stage 2 alone (doubler)
+     - 3.65
+
+The trip points and currents are the divider_unit bench at tt with VBIAS at the level
+(``signoff sim signoff/nesvolt.toml divider_unit --corner tt --at sel=N`` on the design
+of commit 905983f). Each trip point is the level times 3.55/3.6, like the 3.6 V one.
+
+The 3.0 V level comes from the doubler because the doubler showed its headroom there.
+The plan had expected the doubler to leave only 2.96 to 3.05 V at 106 uA at slow, with
+no skip. A start-up run at slow (1.71 V, -40 C) and 100 uA in doubler mode regulated
+with 71.3 % of its cycles pumped (97 pulses and 39 skipped cycles in the regulated
+window, mean 2.941 V). That is about 40 % more charge a pumped cycle than the load
+takes, against the 10 % asked of it. The doubler's ideal efficiency at 3.0 V is 83 %,
+against 56 % for the tripler. The project's row level_3v0_headroom_slow holds the share
+of pumped cycles at slow to at most 90 % in every sign-off run.
+
+Figures of the start-up bench at 100 uA at each level (V, us, mV, %). The 3.6 V column
+is the sign-off CI run of commit 905983f, the tt figures of the lower levels are that
+run's ``make sim``, and the slow and fast ones ``make levels`` on the same design
+(build/signoff/levels). The 3.0 V runs of ``make levels`` at slow and fast did not
+finish in that run, so their figures are earlier ``signoff sim`` runs of the start-up
+bench at ``--at sel=2``: at slow on the same design, and at fast on a working copy
+with the same doubler decode and lower strips up to 0.2 um longer or shorter (trip
+points within 1.5 mV of the final ones).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (tt / slow / fast)
+     - 3.6 V
+     - 3.3 V
+     - 3.0 V
+     - 2.7 V
+   * - Mean VBIAS
+     - 3.567 / 3.554 / 3.574
+     - 3.260 / 3.251 / 3.264
+     - 2.952 / 2.941 / 2.961
+     - 2.667 / 2.652 / 2.668
+   * - Start-up time
+     - 0.723 / 1.232 / 0.552
+     - 0.587 / 0.968 / 0.459
+     - 0.485 / 0.887 / 0.323
+     - 0.403 / 0.587 / 0.306
+   * - Ripple
+     - 92.2 / 66.5 / 126.7
+     - 99.4 / 69.6 / 92.5
+     - 64.5 / 48.9 / 102.0
+     - 100.3 / 71.7 / 96.3
+   * - Efficiency
+     - 46.59 / 45.93 / 44.97
+     - 44.16 / 43.57 / 42.31
+     - 54.33 / 51.94 / 53.69
+     - 54.51 / 54.20 / 51.92
+   * - Share of cycles pumped
+     - 32.7 / 47.9 / 24.5
+     - 28.5 / 42.6 / 21.8
+     - 45.4 / 71.3 / 31.0
+     - 30.2 / 45.3 / 22.0
+   * - Largest voltage on a 1.8 V device
+     - 1.958 / 1.938 / 2.002
+     - 1.910 / 1.922 / 2.002
+     - 1.933 / 1.864 / 2.002
+     - 1.921 / 1.864 / 2.002
+
+The efficiency limit of the specification is the 3.6 V level's. The tripler's efficiency
+falls with the level, because its overhead a pumped cycle stays while the output power
+falls, and the doubler's rises well above it. At fast every level meets 2.0 V but for
+the started latch's damper of the clock generator at the enable edge (2.0018 V), the
+node of the 3.6 V stress row, which the level does not change. ``make levels`` records
+every level row at the three corners, failures too, in doc/levels_tables.rst.
+
+
 Test mode
 ---------
 
@@ -394,8 +515,14 @@ enable opens again without a clock as soon as EN or TEST differs from its synchr
 copy. In regulation at tt ctrl then draws 0.8 uA instead of 34.5 uA (the losses bench,
 "Power breakdown").
 
+ctrl also latches the output level. SEL passes a two-flop synchroniser, and LEVEL
+follows it while PUMP_EN is low and holds from the edge that raises PUMP_EN until the
+next disable or restart, so a change of SEL while enabled does nothing until the next
+enable. A code is taken only while both synchroniser stages agree, so a change of both
+bits never hands the release a code that SEL never had. While disabled LEVEL is 00.
+
 The stock OpenROAD flow (``make flow``, sky130_fd_sc_hd, slow and fast libraries with a
-5 % derate) places and routes it in a 60 x 60 um die with 1022 transistors. Its timing
+5 % derate) places and routes it in a 60 x 60 um die with 1276 transistors. Its timing
 rows are in the table above (setup, hold, recovery and removal at the 20 ns clock).
 
 Model
@@ -434,7 +561,14 @@ The figures of the sign-off run's model bench at tt and 100 uA:
      - 45.7
      - 46.7
 
-The start-up error is 1.8 % against the specification's 10 %. The transistor start-up
+The start-up error is 1.8 % against the specification's 10 %. The model bench runs at
+slow and fast as well, and takes every parameter from the block runs at that corner
+and at the run's level, with the doubler found from a park run at the level rather
+than from the code. Runs of the model bench on the working design before the divider's
+last trim gave 1.3 % at slow and 3.3 % at fast at 3.6 V, and 16.6 % at tt at 2.7 V,
+where TAP's lag after the release delays the transistors' first skip by two cycles
+(Design failures, "Compensation left at 1:2 at the lower levels"). The sign-off
+figures at slow and fast are the project's row model_startup_corners. The transistor start-up
 of the model bench uses a 0.25 ns step and reads 0.728 us, where the startup bench at
 0.1 ns reads 0.721 us. The parameters of that run include a park of 18 cycles, a
 discharge of 308 ns from the disable to HELD, a trip point of 3.553 V (divider ratio
@@ -591,10 +725,12 @@ with its reason. In short:
 - The start-up and regulation benches leave ctrl out, so their supply current omits its
   0.8 uA in regulation (the losses bench includes it).
 - plates_unit gives no figures at tt and slow on the new plate drivers (signoff/pending).
-- The model bench and its rows run at the typical corner only.
+- The stress rows of the lower levels at fast miss 2.0 V on the same enable-edge node
+  of the clock generator as the 3.6 V row.
+- The model agrees with the transistors at 3.6 V at every corner, but the lower levels'
+  agreement is recorded by ``make levels`` only (see "Model").
 - The noise figures are an estimate from .noise and not a periodic noise analysis.
-- Only pump_core and ctrl are laid out. The macro has no outline of its own, and the
-  selectable output level is not built.
+- Only pump_core and ctrl are laid out. The macro has no outline of its own.
 
 Regenerating
 ------------

@@ -242,6 +242,54 @@ says so.
        worst pair 2.194, 2.200 and 2.538 V at tt, slow and fast. Open. The cell-set
        attempt of the previous issue stands (2.21 V without three- and four-high
        stacks); edge rates and a reduced ctrl supply were not tried.
+   * - R24
+     - serious
+     - The doubler at 3.0 V at slow was expected to leave 2.96 to 3.05 V at 106 uA, so
+       it would pump every cycle, never skip or raise READY, and still show a mean
+       inside 3.0 V +-5 %.
+     - Every level has a row at slow, 1.71 V and 100 uA on the share of pumped cycles
+       (at most 90 %, so at least 10 % more charge a pumped cycle than the load takes).
+       3.0 V was to come from the tripler unless a doubler run passed that test.
+     - Start-up bench at slow (1.71 V, -40 C), 3.0 V, 100 uA in doubler mode
+       (``signoff sim`` on the design of 905983f): 97 pulses and 39 skipped cycles in
+       the regulated window (71.3 % pumped), mean 2.941 V, so 3.0 V comes from the
+       doubler. CI holds every lower level's share at slow (level_*_headroom_slow).
+       Met.
+   * - R25
+     - serious
+     - In the doubler stage 2's node climbs further before it reaches VBIAS, so the
+       window, placed for the tripler, could open below VBIAS (output reversion).
+     - The margin of the node over its output at every window opening is measured by
+       the start-up bench (window_node_min_v, linear between the two steps around the
+       aux plate's mid-rail fall) and held at 0 V or more: at 3.6 V at every corner
+       (window_opening) and at each lower level at fast in CI, at every corner in
+       ``make levels``.
+     - Start-up bench, window_node_min_v: 0.474 V at 3.6 V and 0.428 to 0.489 V at
+       the lower levels at tt (``make sim`` of the CI run of 905983f). No opening before
+       the crossing was seen at any level or corner. The windows open late, 0.3 to
+       0.9 V past the crossing, which R32 keeps open. Met for the reversion.
+   * - R26
+     - minor
+     - With the ratio switched in the bottom leg and the capacitors left at 1:2, TAP
+       follows fast changes at a third of VBIAS and reaches the 2.7 V ratio only with a
+       time constant near 0.8 us.
+     - The bottom capacitance is a fixed part for 2.7 V and three equal steps that
+       switch with their strips.
+     - divider_unit at tt at each level on 905983f: ratio error at the end of a
+       0.2 us ramp from VDD +0.43, +0.21, +0.03 and -0.16 % (3.6 to 2.7 V), settling
+       after a 50 mV step 77, 1.2, 1.6 and 1.6 ns. With the steps forced on at 2.7 V,
+       -6.2 % and 894 ns. After a release from TAP at VSS, TAP still stands about
+       1.5 % off its share at 2.7 V for about 200 ns (Design failures, "Compensation
+       left at 1:2 at the lower levels"). Partly met.
+   * - R27
+     - minor
+     - A re-enable with SEL changed from 3.6 to 2.7 V could start above the new level.
+     - Checked, not changed: the holds engage about 300 ns after the disable, against a
+       discharge of VBIAS near 40 ns. The reenable bench prints VBIAS over VDD as the
+       re-enable is released (release_over_vdd_v, at most 0.1 V in ``make levels``).
+     - reenable bench at fast from 3.6 to 2.7 V and back (level_down_* and level_up_*
+       rows of ``make levels``). The run of ``make levels`` on 905983f had not reached
+       these cases when this table was written, so R27 is not yet shown. Open.
    * - R28
      - serious
      - A separate analog-top figure cannot meet the locked stress row, which covers ctrl's
@@ -262,6 +310,16 @@ says so.
        to the measured supply current. Without the keeper the plate reached 2.07 V at
        fast when stage 1 joined (Design failures, "Plate lifted above VDD when stage 1
        joins"). Met.
+   * - R30
+     - minor
+     - Start-up rows for three more levels at three corners add 18 runs, 5 to 15
+       minutes of CI.
+     - CI holds the level cases that can fail: headroom and the mean at slow on the
+       precharged regulation bench, and stress and the window margin at fast on the
+       start-up bench, with one testmode case at 3.0 V. The rest run in ``make levels``
+       and are recorded in doc/levels_tables.rst.
+     - The CI time in the README. The clean-clone CI run of 905983f had not
+       finished when this table was written. Open.
    * - R31
      - serious
      - The start-up bench leaves ctrl out, and ctrl drew 34.5 uA at tt in regulation.

@@ -481,3 +481,77 @@ Stock flow under make -j
 ``make -j 4 test`` handed its job server down to the stock flow through MAKEFLAGS, and
 the flow stopped with "No rule to make target 2_1_floorplan.sdc". flow/ctrl.tcl now
 clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow.
+
+Divider level switches too small
+--------------------------------
+
+The lower levels add strips under the 3.6 V bottom leg, and an nfet_01v8 shorts the
+string to VSS below the strips in use. With 2 um switches the on-resistance added to
+the 3.6 V leg lowered its trip point by 4.4 mV at tt (3.5531 against 3.5575 V,
+divider_unit), and 5 um switches still took 1.7 mV. The switches are 20 um (about
+40 ohm), which moves the 3.6 V trip by 0.3 to 0.6 mV over the corners. Strip lengths
+worked out from the ratio alone left the lower trip points 6.4 to 6.9 mV high at tt,
+because each strip carries its head resistance, and they were trimmed to within 0.1 mV
+of the level times 3.55/3.6.
+
+Compensation left at 1:2 at the lower levels
+--------------------------------------------
+
+With every capacitor step connected at the 2.7 V level (divider_unit with the steps
+forced on), TAP followed a 0.2 us ramp of VBIAS from VDD to 2.7 V with a ratio error of
+-6.2 % at the end of the ramp and -2.2 % 300 ns later, and a 50 mV step took 894 ns to
+settle. The bottom capacitance is now a fixed part for 2.7 V and three equal steps that
+nfet switches connect at their VSS plate, because the capacitance that balances the
+legs falls linearly with the trip voltage. The same run gives -0.10 % at the end of the
+ramp and 1.6 ns of settling.
+
+The model bench's trip deck, which releases the divider from TAP at VSS with VBIAS at
+VDD, still reads TAP off its settled share 40 ns after the release by about 0.5 % at
+3.3 V, 1.0 % at 3.0 V and 1.5 to 1.75 % at 2.7 V, settling with a time constant near
+200 ns. At 2.7 V the transistors' first skip then comes two cycles after the model's, the
+period mean overshoots to 2.718 V (the edge of the 2 % start-up band) and the model's
+start-up is 16.6 % short of the transistors' (model bench at tt, sel = 3). The fixed
+part is estimated about 20 fF off at 2.7 V. It has not been trimmed, and the model's
+agreement at the lower levels stands in the pending list.
+
+Model trip deck read before TAP had settled
+-------------------------------------------
+
+At 2.7 V the model bench's trip deck gave a ratio of 2.236 and an offset of -13.4 mV,
+although the trip point itself sat at 2.6535 V, because it read the ratio while TAP was
+still settling after the release. The deck now holds VBIAS for 1.25 us before reading the
+ratio, which gives 2.2189 and -4.1 mV.
+
+Removal slack of ctrl's clear after the level latch
+---------------------------------------------------
+
+With SEL's synchroniser and the level register added, the removal check from the
+clear's release (active) to the flops that it clears ended at 0.074 ns at slow and
+0.083 ns at fast with the flow's hold margin at 0.1 ns, because the repair step found
+nothing under its margin and put no delay on active, and the routed parasitics then took
+a few tens of ps off. A hold margin of 0.15 ns places three hold buffers, one on active,
+and gives 0.760 and 0.171 ns. A margin of 0.25 ns also worked (1.006 and 0.249 ns) with
+ten buffers.
+
+nor2b_1 stack node at the release
+---------------------------------
+
+In the first off run of the new ctrl (tt) stress_v was 2.2635 V, drain-source of a
+nor2b_1 at 0.162 us, the release. The flow had placed it for HELD and not PUMP_EN at the
+input of the HELD synchroniser. At the release PUMP_EN rises and HELD falls, both of its
+series PMOS turn off, and gate coupling lifts the node between them about 0.46 V above
+VDD. The build before the level had used an and2b_1 there. nor2b cells are now on the
+flow's don't-use list, the flow places an and2_1, and stress_v returns to 2.195 V, at
+the disable as before.
+
+Ripple at fast after the divider change
+---------------------------------------
+
+At 3.6 V and fast the ripple at 100 uA rose from 85.3 to 127 mV (start-up bench), while
+the mean moved by 9 mV and the efficiency by 0.12 points. The skip pattern changed from
+one pumped cycle in four to two in eight, the same share. VBIAS at the comparator's
+decision comes within about 0.5 mV of the trip point in both the old and the new run, so
+the pattern sits on the edge between the two and a change of a few tenths of a mV at the
+trip point flips it. Widening the switches, which brought the 3.6 V trip back within
+0.6 mV of the old one, left the pattern at two in eight. The ripple stays inside the
+specification's 200 mV, and the cause is not mended.

@@ -1,51 +1,3 @@
-# STANDALONE RUN
-# Run alone, the file defines the few helpers of tests/run.tcl that it uses.
-set model_alone [expr {[info commands test] eq ""}]
-if {$model_alone} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set scratch [file join /tmp nesvolt_model_tests_[pid]]
-    if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
-        set scratch [file join $env(TMPDIR) nesvolt_model_tests_[pid]]
-    }
-    file delete -force $scratch
-    file mkdir $scratch
-    set passed 0
-    set failed 0
-    set copies 0
-
-    proc test {name body} {
-        global passed failed
-        if {[catch {uplevel #0 $body} message]} {
-            incr failed
-            puts "FAIL $name: $message"
-        } else {
-            incr passed
-            puts "ok   $name"
-        }
-    }
-
-    proc empty_folder {} {
-        global scratch copies
-        incr copies
-        set folder [file join $scratch "empty_$copies"]
-        file mkdir $folder
-        return $folder
-    }
-
-    proc read_text {path} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
-    proc write_text {path text} {
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-}
-
 # MODEL BENCH MEASUREMENTS
 # benches/model/extract.tcl runs in its own interpreter, on records written here
 # with known stage curves, losses and times.
@@ -609,9 +561,3 @@ test "model: ports, release, first cycle and holds" {
 }
 
 interp delete $model_extract
-
-if {$model_alone} {
-    file delete -force $scratch
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}

@@ -6,7 +6,8 @@ capacitors form a tripler. Each stage is driven by four phases (two main plates 
 auxiliary plates that switch the PMOS gates between the stage input and output). A
 StrongARM comparator compares VBIAS/3 with the 1.2 V reference once a clock cycle and
 skips whole pump cycles while VBIAS is high. While disabled, VBIAS and every stage node
-are held at VDD and the divider is disconnected.
+are held at VDD and the divider is disconnected. Two inputs, SEL[1:0], choose a lower
+level for other photodiodes (see Output levels).
 
 ```
  CLK ──► clkgen ──plates (4 per stage)──► pump_core: VDD ─► stage 1 ─OUT1─► stage 2 ─► VBIAS ─┬─ 100 pF, 1 pF + 10 nA (outside)
@@ -30,18 +31,19 @@ doc/datasheet.rst. signoff/pending lists every open item with its reason.
 
 | Cell | File | Contents |
 |---|---|---|
-| clkgen | spice/clkgen.spice | ctrl clock gate, enable sequencing with HELD, RC park delay, whole-cycle gating latches, plate-sensed phases, slew-controlled main plate drivers whose final devices barely conduct together, auxiliary plate drivers |
+| clkgen | spice/clkgen.spice | ctrl clock gate, enable sequencing with HELD, RC park delay (held on in the doubler), whole-cycle gating latches, plate-sensed phases, slew-controlled main plate drivers whose final devices barely conduct together, auxiliary plate drivers |
 | pump_core | spice/pump_core.spice, layout/pump_core.tcl | two cross-coupled stages (4 x 4 pF flying, 4 x 0.15 pF auxiliary), gate latches, 2 pF OUT1 reservoir, holds to VDD with g5v0d10v5 level shifters; drawn in Magic, 191.74 x 157.04 um (30111 um2) |
-| divider | spice/divider.spice | res_high_po 400 k / 200 k, pfet_g5v0d10v5 top switch with level shifter, MIM compensation |
+| divider | spice/divider.spice | res_high_po 400 k over 204 to 328 k by level, pfet_g5v0d10v5 top switch with level shifter, switched MIM compensation |
 | comparator | spice/comparator.spice | StrongARM with 4 um2 input pair, kickback neutralisation, 1.5 pF VREF decoupling, SR latch cleared by PUMP_EN |
 | testload | spice/testload.spice | VREF-referenced 10 uA bias, x10 mirror, nfet_g5v0d10v5 cascode, switched by LOAD_EN |
-| ctrl | rtl/ctrl.sv, flow/ | release after HELD, READY, test-mode COUNT, asynchronous clear released through a synchroniser, own clock gated off once READY is set; sky130_fd_sc_hd through the stock OpenROAD flow |
+| ctrl | rtl/ctrl.sv, flow/ | release after HELD, output level latched at the release, READY, test-mode COUNT, asynchronous clear released through a synchroniser, own clock gated off once READY is set; sky130_fd_sc_hd through the stock OpenROAD flow (1276 transistors) |
 
 spice/nesvolt.spice is the analog top (VDD VSS CLK VREF EN TEST PUMP_EN LOAD_EN VBIAS RUN
-HELD CLKCTRL). It is not a listed cell. The off bench runs the routed ctrl beside it as
+HELD CLKCTRL LEVEL1 LEVEL0). It is not a listed cell. The off bench runs the routed ctrl beside it as
 extracted by Magic (build/ctrl/ctrl.spice), the testmode bench runs ctrl's RTL in
 d_cosim, and the start-up, regulation and re-enable benches drive PUMP_EN from EN
-(ctrl adds at most three clock periods to a release).
+(ctrl adds at most three clock periods to a release) and drive the level pins from the
+bench's SEL code (`.param sel`).
 
 ![pump core layout](doc/plots/pump_core_layout.png)
 
@@ -49,27 +51,30 @@ d_cosim, and the start-up, regulation and re-enable benches drive PUMP_EN from E
 
 doc/datasheet.rst gives the electrical characteristics over the corners with the
 specification's limit beside each, the plots and the test-mode timing. The main figures
-of the sign-off run (`make -j 4 test` on the design of commit 6e35501, whole circuit
-with the extracted pump core, tt, slow and fast, 5 mismatch samples for the regulation
-bench):
+at 3.6 V, whole circuit with the extracted pump core. The start-up bench rows are the
+clean-clone CI run of commit 905983f, which added the output levels, the logic and flow
+rows are `signoff sim` runs of the logic and flow benches on the same design, and the
+other rows are the sign-off run of commit 6e35501 (`make -j 4 test`, 5 mismatch samples
+for the regulation bench), because the CI run of 905983f had not finished them when
+this README was written.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.564 | 3.550 | 3.565 |
+| Mean VBIAS at 100 uA, start-up bench (V) | 3.42 to 3.78 | 3.567 | 3.554 | 3.574 |
 | Mean VBIAS, regulation bench, 0 and 100 uA, with mismatch (V) | 3.42 to 3.78 | 3.486 to 3.628 over the 30 runs | | |
-| Start-up time at 100 uA (us) | 2.0 (stretch 1.0) | 0.721 | 1.229 | 0.549 |
-| Ripple at 100 uA (mV p-p) | 200 | 91.6 | 71.0 | 85.3 |
-| Efficiency at 100 uA (%) | 45 (stretch 55) | 46.53 | 45.88 | 44.84, unmet |
-| Supply current at no load (uA) | 200 | 43.1 | | |
+| Start-up time at 100 uA (us) | 2.0 (stretch 1.0) | 0.723 | 1.232 | 0.552 |
+| Ripple at 100 uA (mV p-p) | 200 | 92.2 | 66.5 | 126.7 |
+| Efficiency at 100 uA (%) | 45 (stretch 55) | 46.59 | 45.93 | 44.97, unmet |
+| Supply current at no load (uA) | 200 | 43.3 | | |
 | Disabled supply current, with ctrl (uA) | 2 at fast | | | 1.63 |
-| Largest voltage on a 1.8 V device, start-up, 0 and 100 uA (V) | 2.0 | 1.966 | 1.944 | 2.002, unmet |
+| Largest voltage on a 1.8 V device, start-up, 0 and 100 uA (V) | 2.0 | 1.966 | 1.940 | 2.002, unmet |
 | Largest voltage on a 1.8 V device, disable, with ctrl (V) | 2.0 | 2.194, unmet | 2.200, unmet | 2.538, unmet |
 | The same, analog top without ctrl (V) | 2.0 | 1.960 | 1.891 | 2.070, unmet |
 | Largest voltage on a 1.8 V device, re-enable during the discharge (V) | 2.0 | 1.973 | 1.938 | 2.011, unmet |
 | Model start-up against transistors (%) | 10 | 1.8 | | |
 | Test-mode COUNT against the first skip (cycles) | 1 | 0 | 0 | 0 |
-| Logic bench: failures, checks, unknown outputs | 0, at least 50, 0 | 0, 442, 0 | | |
-| ctrl flow: setup and hold slack (ns), route violations | 0, 0 | | 5.94, 0.66 | 5.99, 0.14; 0 violations |
+| Logic bench: failures, checks, unknown outputs | 0, at least 50, 0 | 0, 570, 0 | | |
+| ctrl flow: setup and hold slack (ns), route violations | 0, 0 | | 6.09, 0.76 | 6.04, 0.17; 0 violations |
 | Drawn core alone, worst pair in regulation (V) | 2.0 | 1.938 to 1.989 over the corners (pump_core.toml) | | |
 
 The unmet rows stand in signoff/pending, with their attempts in doc/failures.rst. The
@@ -88,7 +93,35 @@ The pump core is 30111 um2. `make -j 4 test` on the design of 6e35501 took about
 on this machine (8 cores) with other simulations beside it, and `.ci/run` on a clean
 clone of commit e266096 with an empty HOME took 44 min 6 s, with the power breakdown,
 the load sweep and the crossings running beside it. It gave the same figures, apart from
-the fifth digit of two off-bench figures.
+the fifth digit of two off-bench figures. A clean-clone `.ci/run` of commit 905983f, which adds the
+level rows and runs the model bench at three corners, was started with `make levels`
+running beside it at a lower priority and had not finished after 50 minutes, so its
+time is not known. In that run the off bench's three runs ended without figures, most
+likely at the 30-minute limit of a run, so the off bench now has 60 minutes.
+
+## Output levels
+
+SEL[1:0] chooses the level. ctrl latches it at the release and holds it until the next
+disable, and drives the latched code (LEVEL1, LEVEL0) to the analog top. The divider
+switches its ratio in the bottom leg, where the string is under 1.2 V, and switches its
+compensation capacitors with the strips. At 3.0 and 2.7 V stage 1 stays parked with
+OUT1 held at VDD and stage 2 pumps alone as a doubler, because a doubler run at 3.0 V at
+slow and 100 uA skipped 29 % of its cycles (the datasheet's Output level section).
+
+| SEL | Level (V) | Trip point (V) | Pumping | Mean at 100 uA, tt (V) | Start-up, tt (us) | Ripple, tt (mV) | Efficiency, tt (%) | Stress, tt (V) |
+|---|---|---|---|---|---|---|---|---|
+| 00 | 3.6 | 3.557 | tripler | 3.567 | 0.723 | 92.2 | 46.59 | 1.958 |
+| 01 | 3.3 | 3.254 | tripler | 3.260 | 0.587 | 99.4 | 44.16 | 1.910 |
+| 10 | 3.0 | 2.958 | doubler | 2.952 | 0.485 | 64.5 | 54.33 | 1.933 |
+| 11 | 2.7 | 2.663 | doubler | 2.667 | 0.403 | 100.3 | 54.51 | 1.921 |
+
+The tt figures are the start-up bench at 100 uA from `make sim` in the clean-clone CI run
+of commit 905983f, and the trip points the divider_unit bench at tt on the same design.
+The locked rows hold the 3.6 V level. CI holds each lower level where it can fail
+(headroom and mean at slow, stress and window opening at fast), and `make levels` runs
+every level row at the three corners and records the table in doc/levels_tables.rst
+(the run of 905983f had not finished when this README was written, so the file is
+not yet committed).
 
 ## Use
 
@@ -118,6 +151,7 @@ Outside CI:
 | `make wells` | start-up at slow and fast with the vertical bipolars of the pump switches |
 | `make holds` | released hold currents over the skips of a no-load regulation at fast |
 | `make model` | the model bench at tt |
+| `make levels` | every row of the 3.3, 3.0 and 2.7 V levels at tt, slow and fast, and a re-enable from 3.6 to 2.7 V and back (benches/levels/levels.toml), recorded in doc/levels_tables.rst |
 
 ## Benches
 
