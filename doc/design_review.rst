@@ -288,8 +288,10 @@ says so.
        discharge of VBIAS near 40 ns. The reenable bench prints VBIAS over VDD as the
        re-enable is released (release_over_vdd_v, at most 0.1 V in ``make levels``).
      - reenable bench at fast from 3.6 to 2.7 V and back (level_down_* and level_up_*
-       rows of ``make levels``). The run of ``make levels`` on 905983f had not reached
-       these cases when this table was written, so R27 is not yet shown. Open.
+       rows of ``make levels`` on 905983f): VBIAS stands 33 mV below VDD as the
+       re-enable from 3.6 to 2.7 V is released and 34 mV below it from 2.7 to 3.6 V,
+       and the restarts take 1.060 and 0.879 us. Met. Their stress, 2.011 and 2.014 V,
+       misses 2.0 V as the 3.6 V re-enable row does at fast.
    * - R28
      - serious
      - A separate analog-top figure cannot meet the locked stress row, which covers ctrl's

@@ -121,7 +121,7 @@ The locked rows hold the 3.6 V level. CI holds each lower level where it can fai
 (headroom and mean at slow, stress and window opening at fast), and `make levels` runs
 every level row at the three corners and records the table in doc/levels_tables.rst
 (the run of 905983f had not finished when this README was written, so the file is
-not yet committed).
+not yet committed; its re-enables at fast start from VDD at both level changes).
 
 ## Use
 
