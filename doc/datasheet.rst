@@ -369,8 +369,8 @@ of pumped cycles at slow to at most 90 % in every sign-off run.
 Figures of the start-up bench at 100 uA at each level (V, us, mV, %). The 3.6 V column
 is the sign-off CI run of commit 905983f, the tt figures of the lower levels are that
 run's ``make sim``, and the slow and fast ones ``make levels`` on the same design
-(build/signoff/levels). The 3.0 V runs of ``make levels`` at slow and fast did not
-finish in that run, so their figures are earlier ``signoff sim`` runs of the start-up
+(build/signoff/levels). The 3.0 V runs of ``make levels`` had given no figures when
+this was written, so the 3.0 V slow and fast figures are earlier ``signoff sim`` runs of the start-up
 bench at ``--at sel=2``: at slow on the same design, and at fast on a working copy
 with the same doubler decode and lower strips up to 0.2 um longer or shorter (trip
 points within 1.5 mV of the final ones).
