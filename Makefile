@@ -136,9 +136,9 @@ $(COSIM): rtl/ctrl.sv benches/testmode/ctrl_cosim.sv
 
 # OUTPUT LEVELS
 # Outside CI. Every row of the 3.3, 3.0 and 2.7 V levels at tt, slow and fast, and the
-# level changed across a disable (benches/levels/levels.toml). signoff exits 0 on a
-# partial run whatever its rows gave, so the table records failures too, with the
-# run named in doc/levels.rst.
+# level changed across a disable (benches/levels/levels.toml). The table is written
+# whatever the rows gave, so it records failures too, and the target then exits with
+# signoff's status.
 LEVELS_RUN = build/signoff/levels
 
 .PHONY: levels
@@ -147,9 +147,10 @@ levels: build/layout/pump_core.gds $(COSIM)
 	commit=$$(git rev-parse --short HEAD); \
 		changes=$$(git status --porcelain -- spice benches tools signoff rtl); \
 		echo "the design of commit $$commit$${changes:+ with uncommitted changes}" > build/levels_run.txt
-	$(SIGNOFF) run benches/levels/levels.toml --only spec > build/levels.log 2>&1 || { tail -n 30 build/levels.log; exit 1; }
+	$(SIGNOFF) run benches/levels/levels.toml --only spec > build/levels.log 2>&1; echo $$? > build/levels.status
 	tclsh tools/datasheet_tables.tcl -run $(LEVELS_RUN) -config benches/levels/levels.toml -out doc/levels_tables.rst
-	@grep -E '^(row|SIGNOFF)' build/levels.log || true
+	@tail -n 1 build/levels.log
+	@test "$$(cat build/levels.status)" = 0
 
 # WELL BIPOLARS
 # Outside CI. Start-up at slow and fast and 100 uA with the vertical bipolars of the pump

@@ -420,7 +420,8 @@ falls with the level, because its overhead a pumped cycle stays while the output
 falls, and the doubler's rises well above it. At fast every level meets 2.0 V but for
 the started latch's damper of the clock generator at the enable edge (2.0018 V), the
 node of the 3.6 V stress row, which the level does not change. ``make levels`` records
-every level row at the three corners, failures too, in doc/levels_tables.rst.
+every level row at the three corners, failures too, in doc/levels_tables.rst. Its run
+on 905983f is there, with the runs that did not give a figure marked not measured.
 
 
 Test mode

@@ -120,8 +120,9 @@ of commit 905983f, and the trip points the divider_unit bench at tt on the same 
 The locked rows hold the 3.6 V level. CI holds each lower level where it can fail
 (headroom and mean at slow, stress and window opening at fast), and `make levels` runs
 every level row at the three corners and records the table in doc/levels_tables.rst
-(the run of 905983f had not finished when this README was written, so the file is
-not yet committed; its re-enables at fast start from VDD at both level changes).
+(the run of 905983f ended in SIGNOFF FAIL, with time-outs and too short no-load records
+at the lower levels, listed in signoff/pending; its re-enables at fast start from VDD at
+both level changes).
 
 ## Use
 
