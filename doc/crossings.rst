@@ -55,9 +55,10 @@ crossing.
 
 The block benches run at the first five. The locked corners reach 1.89 V only at 105 C,
 so they do not bound the voltage stress, which follows the supply. The start-up bench at
-100 uA therefore runs at fast_cold and typical_high_supply, and only there, with the pump
-core extracted as in the sign-off configuration. The block benches keep the schematic
-core (``signoff sim --schematic``).
+100 uA therefore runs at fast_cold and typical_high_supply, and only there, with the
+pump core extracted as in the sign-off configuration. At 1.89 V with slow transistors,
+and with typical transistors at -40 C, the start-up bench fails the efficiency and
+stress rows. The block benches keep the schematic core (``signoff sim --schematic``).
 
 Running them
 ------------

@@ -88,7 +88,8 @@ Pins
    * - RST_N
      - input
      - VDD logic
-     - asynchronous reset of ctrl, active low
+     - asynchronous reset of ctrl, active low. Hold it low while VDD comes up, unless EN
+       and TEST are low then.
    * - SEL[1:0]
      - input
      - VDD logic
@@ -247,16 +248,17 @@ bench run by ``make load-sweep`` on the same design (transistors, pump_core extr
 Supply current
 --------------
 
-The no-load supply current at tt and the disabled current at the fast corner are rows
-of the table. The no-load figure is the mean VDD current over the regulated window of
-the startup run at no load. It is mostly the comparator and the clock generator, which
-run every cycle, and the divider, whose 6 uA at VBIAS costs about 18 uA from VDD through
-the tripler. The disabled figure is the mean VDD current over the last 20 clock periods
-of the off bench, from 1.05 us after the disable, with the clock still running. It is
-read from a transient and not from an operating point, because ngspice turns a failed
-operating point into a transient without a warning. The off bench runs ctrl as routed
-by the stock flow and extracted by Magic, so ctrl's leakage and the CLK gate that stops
-its clock are in the figure.
+The no-load supply current at tt and the disabled current at the fast corner are rows of
+the table. The no-load figure is the mean VDD current over the regulated window of the
+startup run at no load. It is mostly the comparator and the clock generator, which run
+every cycle, and the divider, whose 6 uA at VBIAS costs about 18 uA from VDD through the
+tripler. The disabled figure is the mean VDD current over the last 20 clock periods of
+the off bench, from 1.05 us after the disable, with the clock still running and with the
+load on VBIAS switched off at the disable (the dark current stays). A load left on VBIAS
+is supplied from VDD through the holds. It is read from a transient and not from an
+operating point, because ngspice turns a failed operating point into a transient without
+a warning. The off bench runs ctrl as routed by the stock flow and extracted by Magic,
+so ctrl's leakage and the CLK gate that stops its clock are in the figure.
 
 Power breakdown
 ---------------
@@ -294,12 +296,15 @@ largest such voltage over every 1.8 V device of the macro, so the margin is 2.0 
 the Max column. Reverse-biased well junctions are excluded.
 
 The pump core itself stays under 2.0 V at every corner, also in its own configuration
-(signoff/pump_core.toml, drawn core alone in regulation at 100 uA). At the fast corner
-the worst pair lies in the clock generator, at nodes of a few femtofarads of its logic
-(the started latch at the enable edge, the plate drivers' gates at the start of each
-rise), and it exceeds 2.0 V by 2 mV at start-up, 11 mV at a re-enable and 70 mV after
-the disable. These rows are open, with their recorded attempts in "Design failures",
-section "Stress rows at the fast corner: recorded attempts".
+(signoff/pump_core.toml, drawn core alone in regulation at 100 uA). At 1.89 V with slow
+transistors, and with typical ones at -40 C, the stress row fails too: at -40 C the
+stage 2 NMOS of the pump core exceeds 2.0 V in regulation, and at 105 C a latch of the
+clock generator does. Efficiency at 100 uA falls under 45 % there. Both rows are open.
+At the fast corner the worst pair lies in the clock generator, at nodes of a few
+femtofarads of its logic (the started latch at the enable edge, the plate drivers' gates
+at the start of each rise), and it exceeds 2.0 V by 2 mV at start-up, 11 mV at a
+re-enable and 70 mV after the disable. These rows are open, with their recorded attempts
+in "Design failures", section "Stress rows at the fast corner: recorded attempts".
 
 In the off bench the routed ctrl is part of the macro. Stack nodes inside its kit
 standard cells overshoot as ctrl switches (2.19 V at tt and 2.54 V at fast in the
@@ -506,9 +511,11 @@ ctrl (rtl/ctrl.sv) is the one block in kit standard cells. It is clocked by CLKC
 which clkgen passes only while EN or TEST is high, through a latch that is transparent
 while CLK is low, so it sees whole clock pulses only. Every flop clears asynchronously
 while EN and TEST are both low or RST_N is low, and the clear is released through a
-two-flop synchroniser. In normal mode PUMP_EN rises once HELD has been seen high since
-the last disable, at most three clock periods after EN, and falls with EN. READY rises
-at the first skip, and decisions taken before the release are ignored.
+two-flop synchroniser. A flop state left by power-up with EN high and RST_N high can
+hold READY high with the pump never released, so RST_N must be low while VDD comes up
+unless EN and TEST are low. In normal mode PUMP_EN rises once HELD has been seen high
+since the last disable, at most three clock periods after EN, and falls with EN. READY
+rises at the first skip, and decisions taken before the release are ignored.
 
 Once READY is set ctrl has nothing to do until the next disable or test, so it stops its
 own clock with the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), whose

@@ -77,15 +77,17 @@ this README was written.
 | ctrl flow: setup and hold slack (ns), route violations | 0, 0 | | 6.09, 0.76 | 6.04, 0.17; 0 violations |
 | Drawn core alone, worst pair in regulation (V) | 2.0 | 1.938 to 1.989 over the corners (pump_core.toml) | | |
 
-The unmet rows stand in signoff/pending, with their attempts in doc/failures.rst. The
-main plate drivers were rebuilt so that their final devices barely conduct together,
-which took the efficiency at 100 uA from 39.8, 37.4 and 39.7 % to the figures above.
-The power breakdown at the three corners is in the datasheet (`make power-breakdown`).
-At fast the worst pairs of the start-up are small nodes of the clock generator's logic,
-a few mV over 2.0 V, and at the disable stack nodes inside ctrl's kit cells. The
-start-up and regulation benches drive PUMP_EN from EN and leave ctrl out, because a
-start-up run with the extracted ctrl takes 5.5 times as long. ctrl stops its own clock
-once READY is set and then draws 0.8 uA (the losses bench, which runs it).
+The unmet rows stand in signoff/pending, with their attempts in doc/failures.rst.
+Efficiency and the stress row also fail at 1.89 V with slow transistors, and with
+typical ones at -40 C. The main plate drivers were rebuilt so that their final devices
+barely conduct together, which took the efficiency at 100 uA from 39.8, 37.4 and 39.7 %
+to the figures above. The power breakdown at the three corners is in the datasheet
+(`make power-breakdown`). At fast the worst pairs of the start-up are small nodes of the
+clock generator's logic, a few mV over 2.0 V, and at the disable stack nodes inside
+ctrl's kit cells. The start-up and regulation benches drive PUMP_EN from EN and leave
+ctrl out, because a start-up run with the extracted ctrl takes 5.5 times as long. ctrl
+stops its own clock once READY is set and then draws 0.8 uA (the losses bench, which
+runs it).
 
 ![VBIAS start-up at 100 uA at the three corners](doc/plots/startup_corners.png)
 
